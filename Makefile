@@ -1,0 +1,32 @@
+PYTHON ?= python3
+PATTERNS := checkerboard unique
+CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
+
+.PHONY: all rtl cores read test clean
+
+all: rtl cores
+
+rtl: build/rtl/wilrom_seq.vvp
+
+build/rtl/wilrom_seq.vvp: rtl/wilrom_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+cores: $(CORES)
+
+build/%/rom_core.spice: tests/cases/%.hex tools/write_core.py tools/pattern.py
+	$(PYTHON) tools/write_core.py $< $@
+
+# the margin read's bench netlist: word 1, bit 0 of the unique pattern drawn at half width
+build/margin/rom_core.spice: tests/cases/unique.hex tools/write_core.py tools/pattern.py
+	$(PYTHON) tools/write_core.py $< $@ --weak 1 0
+
+read: all
+	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/wilrom.toml
+
+clean:
+	rm -rf build spec

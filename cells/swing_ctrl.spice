@@ -1,0 +1,37 @@
+.subckt swing_ctrl vbn isw en boost vbp vrep vfb vdda vss
+* swing reference, vdda - ISW x R
+xr0 vdda r1 vss sky130_fd_pr__res_high_po w=0.35 l=500    $ 8 x 500 um, about 4 Mohm at 50 nA
+xr1 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr2 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr3 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr4 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr5 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr6 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xr7 r7 isw vss sky130_fd_pr__res_high_po w=0.35 l=500
+
+* replica gate, on side only
+xrepload vrep vbp vdda vrep sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ same load as every gate
+xrepcut vrep en reptail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreptail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier tail, normal and boost
+xtail tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtailcut tail en tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=81 ps=81    $ 1 uA slews vbp 0.9 V in under 1.5 us
+xboostcut tail boost tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+xinref n1 isw tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinfb n2 vfb tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirrors to the output
+xp1 n1 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ lvt, a 0.9 V diode leaves the pair no headroom at 1.62 V
+xp2 n2 n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 n3 n1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4 vbp n2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 vbp n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sleep park at vdda
+xpark vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ parked at vss the loads' gates hold 3 pF and the wake takes 10 us
+.ends

@@ -1,0 +1,149 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import read_words  # noqa: E402
+
+CHECKERBOARD = ROOT / "tests" / "cases" / "checkerboard.hex"
+SIGNALS = ["en", "clk", "valid", "done", *(f"addr{bit}" for bit in range(4)), *(f"data{bit}" for bit in range(16))]
+
+
+def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None):
+    """A VCD as eprvcd writes it: EN rises wakes[i] ns after the start, words come out from an edge on."""
+    codes = {name: chr(33 + index) for index, name in enumerate(SIGNALS)}
+    events = {}
+
+    def put(time_ns, name, value):
+        events.setdefault(int(time_ns * 1000), []).append(f"{value}{codes[name]}")
+
+    end = 0
+    for number, en_at in enumerate(wakes):
+        put(en_at, "en", 1)
+        first_edge = (en_at // period_ns + 1) * period_ns
+        for index, word in enumerate(words[number]):
+            edge = first_edge + (first_word_edge - 1 + index) * period_ns + 1
+            put(edge, "valid", 1)
+            for bit in range(4):
+                put(edge, f"addr{bit}", (index >> bit) & 1)
+            for bit in range(16):
+                put(edge, f"data{bit}", (word >> bit) & 1)
+        done = first_edge + (first_word_edge - 1 + len(words[number])) * period_ns + 1
+        put(done, "valid", 0)
+        end = done + 2 * period_ns
+        if number + 1 < len(wakes):
+            put(wakes[number + 1] - (en_low_ns or 2000), "en", 0)
+    for edge in range(0, end, period_ns):
+        put(edge, "clk", 1)
+        put(edge + period_ns // 2, "clk", 0)
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {code} {name} $end" for name, code in codes.items()]
+    lines += ["$enddefinitions $end", "$dumpvars", *(f"0{code}" for code in codes.values())]
+    for time in sorted(events):
+        lines.append(f"#{time}")
+        lines += events[time]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, text, *options):
+    vcd = tmp_path / "wilrom_seq.vcd"
+    vcd.write_text(text)
+    return read_words.main([str(CHECKERBOARD), "--vcd", str(vcd), *options])
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+CHECKER = [0xAAAA, 0x5555] * 8
+
+
+def test_clean_read_has_no_errors_and_known_times(tmp_path, capsys):
+    assert run(tmp_path, trace([970], [CHECKER])) == 0
+    result = figures(capsys)
+    assert result["bit_errors"] == 0
+    assert result["first_word_us"] == pytest.approx(5.031, abs=1e-3)
+    assert result["last_word_us"] == pytest.approx(20.031, abs=1e-3)
+
+
+def test_one_wrong_bit_counts_one(tmp_path, capsys):
+    words = list(CHECKER)
+    words[15] ^= 1 << 9
+    assert run(tmp_path, trace([970], [words])) == 0
+    assert figures(capsys)["bit_errors"] == 1
+
+
+def test_stale_last_word_counts_all_its_bits(tmp_path, capsys):
+    words = list(CHECKER)
+    words[15] = words[14]
+    assert run(tmp_path, trace([970], [words])) == 0
+    assert figures(capsys)["bit_errors"] == 16
+
+
+def test_missing_words_count_as_wrong(tmp_path, capsys):
+    assert run(tmp_path, trace([970], [CHECKER[:14]])) == 0
+    result = figures(capsys)
+    assert result["bit_errors"] == 32
+    assert "last_word_us" not in result
+
+
+def test_wakes_report_the_later_first_word(tmp_path, capsys):
+    text = trace([970, 10030], [CHECKER[:1], CHECKER[:1]])
+    assert run(tmp_path, text, "--wakes", "2") == 0
+    result = figures(capsys)
+    assert result["first_word_us"] == pytest.approx(5.971, abs=1e-3)
+    assert result["word0_errors"] == 0
+
+
+@pytest.mark.parametrize("bad_wake", [0, 1])
+def test_wrong_word0_in_either_wake_is_counted(tmp_path, capsys, bad_wake):
+    words = [[CHECKER[0]], [CHECKER[0]]]
+    words[bad_wake] = [CHECKER[0] ^ 0x0003]
+    assert run(tmp_path, trace([970, 10030], words), "--wakes", "2") == 0
+    assert figures(capsys)["word0_errors"] == 2
+
+
+def test_margin_flags_the_weak_cell_only(tmp_path, capsys):
+    words = [0xFFFF] * 16
+    words[1] = 0xFFFE
+    vcd = tmp_path / "wilrom_seq.vcd"
+    vcd.write_text(trace([970], [words]))
+    pattern = tmp_path / "ones.hex"
+    pattern.write_text("FFFF\n" * 16)
+    assert read_words.main([str(pattern), "--vcd", str(vcd), "--weak", "1", "0"]) == 0
+    result = figures(capsys)
+    assert result == {"weak_flagged": 1, "nominal_errors": 0}
+
+
+def test_margin_read_that_passes_the_weak_cell_is_not_flagged(tmp_path, capsys):
+    vcd = tmp_path / "wilrom_seq.vcd"
+    vcd.write_text(trace([970], [[0xFFFF] * 16]))
+    pattern = tmp_path / "ones.hex"
+    pattern.write_text("FFFF\n" * 16)
+    assert read_words.main([str(pattern), "--vcd", str(vcd), "--weak", "1", "0"]) == 0
+    assert figures(capsys)["weak_flagged"] == 0
+
+
+def test_missing_trace_fails(tmp_path):
+    assert read_words.main([str(CHECKERBOARD), "--vcd", str(tmp_path / "absent.vcd")]) == 1
+
+
+def test_garbled_trace_fails(tmp_path):
+    text = trace([970], [CHECKER]).replace("#5000", "#5x00", 1)
+    assert run(tmp_path, text) == 1
+
+
+def test_trace_without_data_fails(tmp_path):
+    text = "\n".join(line for line in trace([970], [CHECKER]).splitlines() if "data7 " not in line)
+    assert run(tmp_path, text) == 1
+
+
+def test_wrong_number_of_wakes_fails(tmp_path):
+    assert run(tmp_path, trace([970], [CHECKER]), "--wakes", "2") == 1

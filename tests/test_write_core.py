@@ -1,0 +1,93 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import write_core  # noqa: E402
+from pattern import PatternError, read_pattern  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pattern.hex"
+    path.write_text(text)
+    return path
+
+
+def column_sources(netlist, column):
+    line = next(line for line in netlist.splitlines() if line.startswith(f"xcol{column} "))
+    words = line.split()
+    return words[3 + 16 + 1:3 + 16 + 1 + 16]
+
+
+def test_checkerboard_reads_as_written():
+    words = read_pattern(CASES / "checkerboard.hex")
+    assert words == [0xAAAA, 0x5555] * 8
+
+
+def test_unique_words_differ():
+    words = read_pattern(CASES / "unique.hex")
+    assert len(set(words)) == 16
+
+
+def test_programmed_cells_tie_to_vss():
+    words = [0] * 16
+    words[3] = 1 << 5
+    netlist = write_core.core_netlist(words)
+    sources = column_sources(netlist, 5)
+    assert sources[3] == "vss"
+    assert sources.count("vss") == 1
+    assert all(source != "vss" for source in column_sources(netlist, 4))
+
+
+def test_bit_order_is_column_order():
+    words = [0x8000] + [0] * 15
+    netlist = write_core.core_netlist(words)
+    assert column_sources(netlist, 15)[0] == "vss"
+    assert column_sources(netlist, 0)[0] != "vss"
+
+
+def test_weak_cell_replaces_its_tie(tmp_path):
+    pattern = write(tmp_path, "FFFF\n" * 16)
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(pattern), str(output), "--weak", "2", "7"]) == 0
+    netlist = output.read_text()
+    assert column_sources(netlist, 7)[2] != "vss"
+    assert "xweak bl7 wl2 vss vss" in netlist
+
+
+def test_weak_cell_must_be_programmed(tmp_path, capsys):
+    pattern = write(tmp_path, "0000\n" * 16)
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(pattern), str(output), "--weak", "0", "0"]) == 1
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("text, line", [
+    ("AAAA\n" * 15, 15),
+    ("AAAA\n" * 17, 17),
+    ("AAAA\n" * 4 + "AAGA\n" + "AAAA\n" * 11, 5),
+    ("AAAA\n" * 2 + "1AAAA\n" + "AAAA\n" * 13, 3),
+    ("AAAA\n" * 2 + "AAA\n" + "AAAA\n" * 13, 3),
+])
+def test_malformed_pattern_names_its_line(tmp_path, capsys, text, line):
+    pattern = write(tmp_path, text)
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(pattern), str(output)]) == 1
+    assert f"pattern.hex:{line}:" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_pattern_is_refused(tmp_path, capsys):
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(tmp_path / "absent.hex"), str(output)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_reader_raises_on_garbage(tmp_path):
+    with pytest.raises(PatternError):
+        read_pattern(write(tmp_path, "hello\n"))
