@@ -11,7 +11,7 @@ ven en_drive 0 pwl(0 0 0.2u 0 0.205u {vdd})
 ren en_drive en 1k
 vboost boost_drive 0 pwl(0 0 0.2u 0 0.205u {vdd} 2.2u {vdd} 2.205u 0)
 rboost boost_drive boost 1k
-xbias ibias isw irep en 0 bias
+xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 cwirevbp vbp 0 30f
 

@@ -5,13 +5,17 @@ wilrom wake and read of the checkerboard pattern, EN just before a CLK rising ed
 
 .control
 set num_threads=1
-save i(vdda_source) i(vddd_source)
+save i(vdda_source) i(vddd_source) v(ibias) v(xcore.vbp) v(xcore.vwl)
 esave en clk valid done data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0
 tran 10n 23u
 meas tran analog_avg avg i(vdda_source) from=0.97u to=21u
 meas tran boundary_avg avg i(vddd_source) from=0.97u to=21u
 let supply_current_ua = -(analog_avg + boundary_avg) * 1e6
 print supply_current_ua
+meas tran vbn_max max v(ibias) from=5u to=21u
+meas tran vbn_min min v(ibias) from=5u to=21u
+meas tran vwl_max max v(xcore.vwl) from=5u to=21u
+meas tran vwl_min min v(xcore.vwl) from=5u to=21u
 eprvcd en clk valid done data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0 > wilrom_seq.vcd
 .endc
 .end

@@ -11,7 +11,7 @@ ven en 0 {vdd}
 vboost boost 0 0
 
 * controller and its load, the loads of 16 comparators
-xbias ibias isw irep en 0 bias
+xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en 0 vbp vrep vfb vdda 0 swing_ctrl
 cwirevbp vbp 0 30f
 vclk clk_in 0 0

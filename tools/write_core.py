@@ -25,7 +25,7 @@ def core_netlist(words, weak=None):
     lines = [
         f"* written by tools/write_core.py, pattern {' '.join(f'{word:04X}' for word in words)}",
         f".subckt rom_core ibias en boost clk margin {rows} {outputs} vdda vss",
-        "xbias ibias isw irep en vss bias",
+        "xbias ibias isw irep vbd en vdda vss bias",
         "xswing ibias isw en boost vbp vrep vrep vdda vss swing_ctrl",
         "xlevel ibias irep en vwl vdda vss wl_level",
         "",
@@ -33,10 +33,10 @@ def core_netlist(words, weak=None):
     for row in ROWS:
         lines.append(f"xrow{row} sel{row} vwl wl{row} vdda vss wl_driver")
         lines.append(f"cwirewl{row} wl{row} vss 25f")
-    lines += ["xmarginrow margin vwl mwl vdda vss wl_driver", "cwiremwl mwl vss 25f", "cwirevwl vwl vss 40f", "cwirevbp vbp vss 30f", ""]
+    lines += ["xmarginrow margin vwl mwl vdda vss wl_driver", "cwiremwl mwl vss 25f", "cwirevwl vwl vss 40f", "cwirevbp vbp vss 30f", "cwirevbd vbd vss 30f", ""]
     for column in COLUMNS:
         sources = " ".join(source_net(words, row, column, weak) for row in ROWS)
-        lines.append(f"xcol{column} bl{column} rbl{column} {wordlines} mwl {sources} clk en ibias vbp dout{column} vdda vss rom_column")
+        lines.append(f"xcol{column} bl{column} rbl{column} {wordlines} mwl {sources} clk en ibias vbp vbd dout{column} vdda vss rom_column")
     if weak:
         row, column = weak
         lines.append(f"xweak bl{column} wl{row} vss vss {WEAK_CELL}")

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before design work started, by reviewers who had no
+part in it and who worked concrete cases by hand. A second reading of the plan added two cases on verification
+(rows 10 and 11). Each finding is listed with the case that failed, its effect, the fix taken and the run that
+now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A wordline level taken from a diode replica alone charges a 0.2 to 0.3 pF row in about 640 ns, past the
+       precharge half. At ss_cold the wordline is still 83 mV low when evaluation starts and the differential
+       falls to about 98 mV.
+     - Blocks bitline_differential
+     - ``wl_level`` drives the rail from a source follower matched to a diode-connected follower replica that
+       sits on the replica cells, so the rail is stiff and the cell current still tracks the bias. The
+       wordline charge is in the current budget.
+     - ``sense`` bench at every corner (row bitline_differential), with the rail level printed as
+       ``wordline_mv``.
+   * - 2
+     - The offset budget counted the input pair only. In weak inversion the pfet loads refer to the input
+       nearly one to one, so small loads give 7 to 12 mV of offset sigma.
+     - Blocks offset_sigma
+     - Master loads of 6 um2, an input pair of 2 um2 and a latch pair of 1 um2 (divided by the gate gain of
+       about 2.5) give about 5.7 mV by the same sum. The loads' extra capacitance on VBP is covered by BOOST.
+     - ``offset`` bench, 30 fixed-seed mismatch samples (row offset_sigma).
+   * - 3
+     - Cells of 2 um2 have 8 to 9.5% current sigma. A margin read leaves a nominal cell 0.25 I_cell of margin,
+       so 2 to 34% of parts with 128 programmed cells would flag a good cell. The margin rows run without
+       mismatch and cannot see it.
+     - Costs test yield
+     - Cells are 6 um2 (w=1, l=6). The model is to carry cell and reference mismatch and print the
+       false-flag probability.
+     - Not built yet: the ``model`` bench and the margin mismatch make target stand in ``signoff/pending``.
+   * - 4
+     - A plain inverter fed by a 25 nA node dwells about 130 ns near mid-rail, about 2 pC an edge, so the
+       checkerboard, on which all 16 bits toggle every word, would draw about 30 uA.
+     - Blocks active_current
+     - ``stscl_to_cmos`` is a clocked regenerative latch followed by a set-reset latch, so its output never
+       dwells near mid-rail.
+     - ``read_checkerboard`` at tt (row active_current).
+   * - 5
+     - Boundary standard cells on the analog supply leak 0.4 to 1.3 nA each at ff_hot, 14 to 44 nA for 35 of
+       them, before any analog leakage.
+     - Blocks sleep_current
+     - They sit on VDDD with the sequencer. The sleep row measures VDDA, and switches in the macro use L of
+       0.5 um or more.
+     - ``sleep`` bench at ff_hot (row sleep_current), with the VDDD current printed as
+       ``boundary_current_na``.
+   * - 6
+     - VSW = ISW x R follows res_high_po over its corners and temperature, about 225 mV at ss_cold and
+       175 mV at ff_hot, so the 180 to 220 mV stretch row cannot pass at both.
+     - Costs margin, stretch row
+     - Budgets use 175 to 225 mV. The stretch row stays and is expected to miss at those corners. The read
+       rows at ff_hot show that the lowest swing still switches every gate.
+     - ``wake`` bench, ``swing_mv`` at every corner (stretch row swing_level), and the read rows at ff_hot.
+   * - 7
+     - With ISW equal to the 25 nA tail, R is 8 Mohm and its own capacitance gives a time constant of 1.2 to
+       1.7 us, so VSW reaches 2% only after about 4.5 us, past the first sense edge.
+     - Blocks first_word at ss_cold
+     - ISW is 50 nA, so R is about 4 Mohm. BOOST slews VBP from its sleep level during the wait cycles.
+     - ``wake`` bench with EN just before a CLK edge (rows first_word, first_word_correct, swing_level).
+   * - 8
+     - The bench's 100 Mohm across IBIAS takes 5 to 10% of the 50 nA at the IBIAS voltage, and every mirrored
+       current, the cell current included, loses the same share.
+     - Costs margin
+     - Counted in the differential budget. Every bench keeps the real source impedance.
+     - Every whole-circuit bench, through ``benches/whole_circuit.inc``.
+   * - 9
+     - The active estimate left out the wordline charge from VWL and the follower's bias.
+     - Costs margin
+     - Both are in the itemised active budget.
+     - ``read_checkerboard`` at tt (row active_current).
+   * - 10
+     - With EN just after a CLK edge the analog path gets almost 1 us more settling than with EN just before
+       one. A wake bench that compares no data would pass while word 0 loads wrong trim on some wakes.
+     - Blocks the first word's data
+     - Both read benches start with EN 30 ns before a CLK rising edge. The ``wake`` bench wakes twice, once in
+       each phase, and scores word 0 of both wakes against the pattern.
+     - ``wake`` bench, figure ``word0_errors`` (own row first_word_correct) and ``first_word_us``.
+   * - 11
+     - The 100 mV differential and the 8 us first word are required with the extracted column, but the
+       ``sense`` and ``wake`` benches could run on the schematic column with estimated wire loads, which may
+       be optimistic by enough to hide a miss.
+     - Blocks bitline_differential and first_word
+     - Once ``rom_column`` has its layout key, the sign-off substitutes the extracted netlist in every bench
+       and labels the figures as extracted. Until then both rows are judged on the schematic and are listed
+       as open.
+     - Not built yet: the layout of ``rom_column`` stands in ``signoff/pending``.
