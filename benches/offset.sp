@@ -1,5 +1,5 @@
-wilrom comparator input offset, input difference ramped through the trip point
-.param vdd=1.8 ramp_start=3u ramp_span=60u ramp_from=-30m ramp_to=30m
+wilrom comparator input offset, input difference ramped through the trip point, read at the latch output
+.param vdd=1.8 ramp_start=8u ramp_span=60u ramp_from=-30m ramp_to=30m
 
 * supply, master bias and swing control
 vdda_source vdda_in 0 {vdd}
@@ -37,10 +37,11 @@ xload dout 0 0 vdda vdda dout_pad sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save v(dout) v(inp) v(inn)
-tran 10n 64u
-meas tran trip when v(dout)=0.9 rise=1 from=3u
-let decision = trip - 0.5e-6
+save v(dout) v(inp) v(inn) v(qp) v(qn)
+tran 10n 70u 0 2n
+let slave_difference = v(qp) - v(qn)
+meas tran trip when slave_difference=0 rise=last
+let decision = floor(trip * 1e6) * 1e-6 - 2e-9
 let input_difference = v(inp) - v(inn)
 meas tran offset_v find input_difference at=$&decision
 let offset_mv = offset_v * 1000

@@ -7,7 +7,7 @@ wilrom wake and read of the checkerboard pattern, EN just before a CLK rising ed
 set num_threads=1
 save i(vdda_source) i(vddd_source) v(ibias) v(xcore.vbp) v(xcore.vwl)
 esave en clk valid done data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0
-tran 10n 23u
+tran 10n 23u 0 2n
 meas tran analog_avg avg i(vdda_source) from=0.97u to=21u
 meas tran boundary_avg avg i(vddd_source) from=0.97u to=21u
 let supply_current_ua = -(analog_avg + boundary_avg) * 1e6

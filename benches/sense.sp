@@ -6,7 +6,7 @@ wilrom bitline-to-reference differential at the sense edge, every row with a 1 a
 .control
 set num_threads=1
 save v(xcore.bl0) v(xcore.rbl0) v(xcore.bl1) v(xcore.rbl1) v(xcore.vwl)
-tran 10n 21u
+tran 10n 21u 0 2n
 let column0 = v(xcore.rbl0) - v(xcore.bl0)
 let column1 = v(xcore.rbl1) - v(xcore.bl1)
 meas tran diff_r0_c0 find column0 at=4.998u
@@ -74,7 +74,7 @@ let worst[28] = -diff_r14_c0
 let worst[29] = diff_r14_c1
 let worst[30] = diff_r15_c0
 let worst[31] = -diff_r15_c1
-let differential_mv = min(worst) * 1000
+let differential_mv = vecmin(worst) * 1000
 print differential_mv
 meas tran vwl_mv find v(xcore.vwl) at=5.498u
 let wordline_mv = vwl_mv * 1000

@@ -6,7 +6,7 @@ wilrom power-down current, EN held low with CLK running
 .control
 set num_threads=1
 save i(vdda_source) i(vddd_source)
-tran 10n 12u
+tran 10n 12u 0 2n
 meas tran analog_avg avg i(vdda_source) from=4u to=12u
 meas tran boundary_avg avg i(vddd_source) from=4u to=12u
 let supply_current_na = -analog_avg * 1e9
