@@ -23,10 +23,13 @@ build/margin/rom_core.spice: tests/cases/unique.hex tools/write_core.py tools/pa
 
 read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
+	grep -h "word" build/signoff/wilrom.sim.read_checkerboard/spec/read_checkerboard/tt/post.log
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/wilrom.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec

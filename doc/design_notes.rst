@@ -10,7 +10,18 @@ Swing controller slow to wake
 The first cut parked VBP at vss in sleep. At wake the 64 STSCL loads were in strong inversion and held about
 3 pF of gate capacitance, so the amplifier with 225 nA of boost current moved VBP by only 0.06 V/us and the
 first words were read with VBP still near 0.3 V (column bench at tt). VBP now parks at vdda, where the loads are
-off and their gates are small, and BOOST adds 1 uA to the amplifier tail. VBP settles within 1.3 us of EN at tt.
+off and their gates are small, and BOOST adds current to the amplifier tail. VBP settles within 1.3 us of EN at tt.
+
+Swing reference pulled by the boost device
+------------------------------------------
+
+The first boost tail was a w=40 l=4 nfet on VBN behind a switch. Its 160 um2 gate coupled the switch's edges
+into VBN, which recovers with a time constant of about 2.4 us, so every mirror moved. ISW moved with them and
+the swing reference sat near 290 mV during BOOST and near 180 mV after it, and the replica swing at the first
+sense edge was 158 mV (wake bench at tt). At fs_cold, word 2 of the checkerboard lost all eight of its ones.
+The boost tail is now two l=20 nfets in series whose gates are BOOST itself, about 2 uA, with no connection to
+VBN. The swing at the first sense edge is then 205 to 210 mV at tt and fs_cold (swing controller with its
+loads, wake transient).
 
 No headroom for the amplifier at 1.62 V
 ---------------------------------------
@@ -66,3 +77,44 @@ The boost pfets first had l=0.15 and leaked 2 nA each at ff_hot, 31 nA in all. T
 the boost node, clamped to vdda, also leaked back through the current-source pfets into the shared supply
 switch of the mirror, so the follower load has a sleep switch of its own. wl_level and 17 drivers then draw
 0.18 nA at ff_hot in sleep.
+
+Converter decisions lost to the time step
+-----------------------------------------
+
+The offset bench first read its trip point at the converter output with ngspice's default step limit (10 ns).
+The clocked latch of ``stscl_to_cmos`` regenerates in well under a nanosecond, and at that step the solver
+settled it on either side regardless of a 180 mV input, so the output toggled from cycle to cycle while the
+STSCL latch held a steady decision (offset bench at tt, nominal). With a 1 ns limit the same bench gave a clean
+trip at 3.0 mV. Every bench that runs the converter now limits the step to 2 ns, and runs with Gear
+integration, which also removes a 0.1 V numerical ringing of the converter output. The offset bench reads its
+trip point at the slave latch's outputs, which the converter still loads.
+
+Run times
+---------
+
+One run of each bench at tt, on one thread of this machine (CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+     - Note
+   * - read_checkerboard, read_unique, margin, sense
+     - about 10 min each
+     - whole circuit, 23 us with a 2 ns step limit; about 2,200 transistors with the sequencer in Icarus
+   * - wake
+     - about 7 min
+     - whole circuit, two wakes in 16.6 us
+   * - sleep
+     - about 5 min
+     - whole circuit, 12 us with EN low
+   * - offset
+     - 21 s a sample
+     - comparator, converter, bias and swing controller, 70 us ramp; 30 samples for the row
+   * - swing_loop
+     - under 10 s
+     - two AC sweeps
+
+The whole sign-off run at five corners takes about 40 minutes on seven threads. No whole-circuit run takes more
+than 15 minutes.
