@@ -73,8 +73,8 @@ xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * precharge gate, released at once and pulled on after a starved ramp
 xrampon rampsrc clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xramp0 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ two copies, a w=2 pfet carries hardly more than w=1; precharge starts about 110 ns after the edge at tt
-xramp1 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xramp0 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ two copies of the vbd diode, 50 nA; precharge starts about 35 ns after the edge at tt
+xramp1 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrampreset ramp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ short, little charge pushes ramp below vss
 xpchup pchb clki vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ short, so little channel charge kicks pchb above vdda
 xpchdn pchb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

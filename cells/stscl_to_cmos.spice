@@ -31,7 +31,7 @@ xdummy_n clkb inn clkb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1
 
 * set-reset latch
 * The latch nodes drive the grounded nfet of each stack. On the upper one the gate
-* load would follow the stored state and add some 30 mV of hysteresis.
+* load would follow the stored state and move the trip point by tens of mV.
 xset_pl held latch_p vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_ph held held_n vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xset_nh held held_n set_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

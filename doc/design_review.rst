@@ -20,9 +20,10 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        precharge half. At ss_cold the wordline is still 83 mV low when evaluation starts and the differential
        falls to about 98 mV.
      - Blocks bitline_differential
-     - ``wl_level`` drives the rail from a source follower matched to a diode-connected follower replica that
-       sits on the replica cells, so the rail is stiff and the cell current still tracks the bias. The
-       wordline charge is in the current budget.
+     - ``wl_level`` drives the rail from source followers matched to a diode-connected follower replica that
+       sits on the replica cells, with a class-AB boost that mirrors the followers' current onto the rail. A
+       fresh row settles within 1% in at most 270 ns at every corner in the block benches, and the cell
+       current still tracks the bias. The wordline charge is in the current budget.
      - ``sense`` bench at every corner (row bitline_differential), with the rail level printed as
        ``wordline_mv``.
    * - 2
