@@ -46,8 +46,16 @@ overlap capacitance pumped VBN by 38 mV peak to peak (whole-circuit read at tt).
 third of their current in the hold phase, the master latch held only 115 mV, and word 12 of the checkerboard
 was read as a copy of word 11. The precharge delay now comes from a ramp node charged by a pfet on a bias line
 of its own (VBD, a pfet diode in ``bias``), which then turns on a plain pull-down of the precharge gate. The
-ripple on VBN fell to 1.6 mV and the checkerboard read clean. Two w=1 pfets carry the ramp current because a
-single w=2 pfet of this kit carries hardly more than one of w=1 at this bias.
+ripple on VBN fell to 1.6 mV and the checkerboard read clean.
+
+Precharge bias too slow to wake
+-------------------------------
+
+The first VBD had one pfet diode carrying 25 nA and two w=1 l=4 ramp pfets in every column, 1.1 pF of gate on
+one node. After EN it took tens of microseconds to come down from vdda, so the bitlines stayed at vss until the
+second read cycle and word 0 came out as a copy of word 1 (whole-circuit reads and wake at tt). VBD now has four
+w=0.42 l=1 diodes carrying 100 nA and the ramps use the same small device, so the node carries about 130 fF and
+settles within 1.5 us. Precharge starts about 35 ns after the edge at tt (column bench).
 
 Stale words from a slow slave latch
 -----------------------------------
@@ -118,3 +126,15 @@ One run of each bench at tt, on one thread of this machine (CPU time):
 
 The whole sign-off run at five corners takes about 40 minutes on seven threads. No whole-circuit run takes more
 than 15 minutes.
+
+Converter leakage, offset and memory
+------------------------------------
+
+The first converter used plain pfet_01v8 at l=0.15, which leak about 2 nA each when off at ff_hot, 7.9 nA per
+converter in sleep; every pfet of the block is now pfet_01v8_hvt, and a converter draws 0.13 nA or less in
+sleep. Minimum-size input and cross-coupled nfets gave 43 to 96 mV of offset on four seeds; the input pair is
+now 0.42/0.7 and the cross-coupled nfets 0.84/0.5, about 21 mV of sigma at tt, against an input of at least
+175 mV. With the latch nodes on the upper nfet of each NAND of the set-reset latch, the trip point moved 30 to
+40 mV towards the previous decision; the latch nodes now drive the grounded nfets. The input pair's channel
+charge kicked the 8 Mohm STSCL outputs by about 100 mV, which dummies tied to clkb now cancel to 2.8 mV after
+100 ns (converter block benches at five corners).
