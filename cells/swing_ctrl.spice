@@ -17,8 +17,9 @@ xreptail reptail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 * amplifier tail, normal and boost
 xtail tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtailcut tail en tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost0 tail boost boostmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ two l=20 in series, about 2 uA; off vbn, whose mirrors a large boost gate pulled by 50 mV
-xboost1 boostmid boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xboost0 tail boost boost1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ three l=8 in series, about 2 uA; off vbn, whose mirrors a large boost gate pulled by 50 mV
+xboost1 boost1 boost boost2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ l=20 fails the operating point at ss
+xboost2 boost2 boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
 xinref n1 isw tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
