@@ -19,8 +19,9 @@ The first boost tail was a w=40 l=4 nfet on VBN behind a switch. Its 160 um2 gat
 into VBN, which recovers with a time constant of about 2.4 us, so every mirror moved. ISW moved with them and
 the swing reference sat near 290 mV during BOOST and near 180 mV after it, and the replica swing at the first
 sense edge was 158 mV (wake bench at tt). At fs_cold, word 2 of the checkerboard lost all eight of its ones.
-The boost tail is now two l=20 nfets in series whose gates are BOOST itself, about 2 uA, with no connection to
-VBN. The swing at the first sense edge is then 205 to 210 mV at tt and fs_cold (swing controller with its
+The boost tail is now a stack of nfets whose gates are BOOST itself, about 2 uA, with no connection to VBN.
+A stack of two l=20 devices made the operating point fail at ss (every ss_cold bench stopped with 'Transient op
+failed'), so the stack is three l=8 devices. The swing at the first sense edge is then 205 to 210 mV at tt and fs_cold (swing controller with its
 loads, wake transient).
 
 No headroom for the amplifier at 1.62 V
@@ -110,7 +111,7 @@ One run of each bench at tt, on one thread of this machine (CPU time):
      - Note
    * - read_checkerboard, read_unique, margin, sense
      - about 10 min each
-     - whole circuit, 23 us with a 2 ns step limit; about 2,200 transistors with the sequencer in Icarus
+     - whole circuit, 23 us with a 2 ns step limit; about 2,300 transistors with the sequencer in Icarus
    * - wake
      - about 7 min
      - whole circuit, two wakes in 16.6 us
