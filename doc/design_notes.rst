@@ -125,8 +125,10 @@ One run of each bench at tt, on one thread of this machine (CPU time):
      - under 10 s
      - two AC sweeps
 
-The whole sign-off run at five corners takes about 40 minutes on seven threads. No whole-circuit run takes more
-than 15 minutes.
+A whole-circuit run takes about 10 minutes alone and about 14 minutes when eight run at once, as the sign-off
+does on this machine. The whole sign-off run at five corners then takes about an hour on eight threads (rounds of
+eight whole-circuit runs seen in the clean-clone run of commit afbe4c2), within the 120 minutes that CI allows
+but above the 30 minutes it aims at.
 
 Converter leakage, offset and memory
 ------------------------------------

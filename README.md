@@ -40,14 +40,15 @@ that the operating point converges at ss. CI reruns every corner on each landing
 | Word 0 bits wrong, both EN phases | 0 | 0 | 0 | 0 | 0 | 0 |
 | Active current, VDDA and VDDD (uA) | at most 12 (stretch 6) | 4.51 | 4.24 | 5.16 | 4.15 | 4.93 |
 | Sleep current of VDDA, EN low (nA) | at most 50 at ff_hot | | | 2.35 | | |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 117 | 104 | 132 | not run | 121 |
-| Margin read, half-width cell flagged | 1 | 1 | 1 | 1 | not run | 1 |
-| Margin read, nominal bits wrong | 0 | 0 | 0 | 0 | not run | 0 |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 117 | 104 | 132 | 117 | 121 |
+| Margin read, half-width cell flagged | 1 | 1 | 1 | 1 | 1 | 1 |
+| Margin read, nominal bits wrong | 0 | 0 | 0 | 0 | 0 | 0 |
 | Swing loop phase margin (deg) | at least 45 | 82.3 | 82.4 | 82.6 | 83.0 | 81.6 |
 | Replica swing at the first sense edge, worse of two wakes (mV) | stretch 180 to 220 | 234 | 252 | 212 | 239 | 226 |
 | Comparator offset sigma, 30 samples (mV) | at most 10 | 7.1 | | | | |
 
-The sense and margin benches at sf_hot were stopped before they finished in that run. The active row is
+The sense and margin figures at sf_hot come from `signoff sim` at commit afbe4c2, because those benches were
+stopped before they finished in the five-corner run. The active row is
 specified at tt only, and the other corners are shown for reference. The sequencer's own power, the model,
 the sequencer's self-checking bench and the flow are not built yet (`signoff/pending`).
 
