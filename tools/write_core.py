@@ -27,7 +27,7 @@ def core_netlist(words, weak=None):
         f".subckt rom_core ibias en boost clk margin {rows} {outputs} vdda vss",
         "xbias ibias isw irep vbd en vdda vss bias",
         "xswing ibias isw en boost vbp vrep vrep vdda vss swing_ctrl",
-        "xlevel ibias irep en vwl vdda vss wl_level",
+        "xlevel ibias irep en vwl push push vdda vss wl_level",
         "",
     ]
     for row in ROWS:
