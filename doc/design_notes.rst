@@ -79,6 +79,31 @@ followers at the same drain voltage. Seven replica cells on five units of curren
 error. A fresh row settles within 1% in at most 270 ns at every corner, and the cell current is within 9% of
 0.4 times the master current. Large w=2 followers had overshot by 13 mV, so they are w=0.42 l=1.
 
+Wordline boost loop short of phase margin
+-----------------------------------------
+
+The push mirror of ``wl_level`` first copied ten times the followers' excess current onto the rail. The loop
+through the followers, the sense diode and the push has two poles that move with the operating point: the
+sense node, whose conductance follows the excess current, and the rail, which carries the selected row. While
+a fresh row charges, the excess current falls from tens of microamps to a few nanoamps and the two poles pass
+each other, so at some point of every row change the phase margin is set by the DC loop gain alone, about
+20 dB with ten copies. The wordline_loop bench at tt gave 42 deg with a row selected and loaded by 15 to 150 nA,
+and in a transient of the same circuit at tt the rail overshot its level by 16 mV before it sagged by 11 mV. The push now copies
+four times the excess, about 12 dB of loop gain. The worst phase margin over the bench's 21 states is then 57 to
+64 deg at the five corners (wordline_loop at each corner, run one corner at a time). The rail settles to within
+1% of its level 198 to 292 ns after a row is selected. With the margin row selected as well it takes 291 to
+402 ns, because the margin row's four-device stacks also kick their middle nodes. Both settle before the
+evaluation half of the cycle begins, 500 ns after the row is selected.
+
+Swing loop bench blind to BOOST
+-------------------------------
+
+The swing_loop bench ties the BOOST port of ``swing_ctrl`` to vss, and its own BOOST source drives a node that
+nothing else uses, so the bench measures the unboosted loop only. With the port driven high in a scratch copy of
+the bench the loop has 12.5 deg of phase margin at tt (swing_loop, ``signoff sim`` at tt), against 82 deg with
+BOOST low. The loop runs boosted for the first microseconds of every wake. This is not mended yet and stands in
+``signoff/pending``.
+
 Sleep leakage of the wordline boost
 -----------------------------------
 
@@ -124,6 +149,9 @@ One run of each bench at tt, on one thread of this machine (CPU time):
    * - swing_loop
      - under 10 s
      - two AC sweeps
+   * - wordline_loop
+     - about 5 min
+     - 16 columns with their drivers and bias, a 2.4 us transient and 21 pairs of AC sweeps
 
 A whole-circuit run takes about 10 minutes alone and about 14 minutes when eight run at once, as the sign-off
 does on this machine. The whole sign-off run at five corners then takes about an hour on eight threads (rounds of

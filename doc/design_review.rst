@@ -25,7 +25,8 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        fresh row settles within 1% in at most 270 ns at every corner in the block benches, and the cell
        current still tracks the bias. The wordline charge is in the current budget.
      - ``sense`` bench at every corner (row bitline_differential), with the rail level printed as
-       ``wordline_mv``.
+       ``wordline_mv``. The boost's loop is broken between its sense diode and its push mirror by the
+       ``wordline_loop`` bench at every corner (row wordline_loop_stability).
    * - 2
      - The offset budget counted the input pair only. In weak inversion the pfet loads refer to the input
        nearly one to one, so small loads give 7 to 12 mV of offset sigma.
