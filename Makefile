@@ -2,7 +2,7 @@ PYTHON ?= python3
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores read test clean
+.PHONY: all rtl cores layout read test clean
 
 all: rtl cores
 
@@ -20,6 +20,13 @@ build/%/rom_core.spice: tests/cases/%.hex tools/write_core.py tools/pattern.py
 # the margin read's bench netlist: word 1, bit 0 of the unique pattern drawn at half width
 build/margin/rom_core.spice: tests/cases/unique.hex tools/write_core.py tools/pattern.py
 	$(PYTHON) tools/write_core.py $< $@ --weak 1 0
+
+layout: build/layout/rom_column.gds
+
+build/layout/rom_column.gds: layout/rom_column.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/rom_column.log 2>&1
+	grep -q "magic drc: 0 errors" $(@D)/rom_column.log || (rm -f $@; exit 1)
 
 read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt

@@ -57,9 +57,6 @@ xmarb mar1 mwl mar2 vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 
 xmarc mar2 mwl mar3 vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmard mar3 mwl vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bitline wire estimates, 150 um of metal1 each
-cwirebl bl vss 12f
-cwirerbl rbl vss 12f
 
 * clock gated by en
 xclkbp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

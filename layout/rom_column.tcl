@@ -1,0 +1,377 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rom_column.tcl
+
+# reference slice, sizes in um
+set ref_w 1
+set ref_l 12
+set margin_w 1
+set margin_l 24
+
+set cell_w 1
+set cell_l 6
+set row_pitch 2.0
+set track_pitch 0.5
+
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $output
+
+# drawing helpers, um in and internal units out
+proc u {x} {return [expr {int(round($x * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via {x y {along x}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$along eq "x"} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    } else {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+}
+
+proc tap_via {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    via $x $y
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+}
+
+# one subcell for each device size, drawn by the kit's generator
+proc device_cell {model w l} {
+    global device_box
+    set name [string map {. p} "rom_column_${model}_w${w}_l${l}"]
+    if {[info exists device_box($name)]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    set guard [string match pfet* $model]
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf 1 m 1 guard $guard topc 1 botc 0 full_metal 0]]
+    sky130::sky130_fd_pr__${model}_draw $params
+    select top cell
+    set device_box($name) [box values]
+    select clear
+    load rom_column -silent
+    return $name
+}
+
+proc place {model w l x y} {
+    global device_box
+    set name [device_cell $model $w $l]
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $name child 0 0
+}
+
+# terminal points relative to the device origin: drain, gate, source, well tie
+proc terminals {model w l} {
+    set a [expr {$l / 2.0 + 0.145}]
+    if {[string match pfet* $model]} {
+        set yc -0.18
+        set pad [expr {$yc + $w / 2.0 + 0.32}]
+    } else {
+        set yc -0.155
+        set pad [expr {$yc + $w / 2.0 + 0.275}]
+    }
+    set gate_x [expr {$a >= 0.45 ? 0.0 : $a + 0.45}]
+    return [list $a $yc $pad $gate_x [expr {-$a - 0.57}]]
+}
+
+proc extent {model l a gate_x} {
+    if {[string match pfet* $model]} {
+        set side [expr {$l / 2.0 + 0.98}]
+        return [list $side $side]
+    }
+    return [list [expr {$l / 2.0 + 0.29}] [expr {max($l / 2.0 + 0.29, $gate_x + 0.16)}]]
+}
+
+load rom_column -silent
+snap internal
+
+# periphery devices: name model w l drain gate source body
+set devices {
+    dummy_a   nfet_01v8 0.5 2   vss vss vss vss
+    minp_a    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
+    minn_a    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
+    minn_b    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
+    minp_b    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
+    dummy_b   nfet_01v8 0.5 2   vss vss vss vss
+    clampbl   nfet_01v8 0.42 1  bl enb vss vss
+    clamprbl  nfet_01v8 0.42 1  rbl enb vss vss
+    prebl     pfet_01v8 0.42 1  bl pchb vdda vdda
+    prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
+    mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
+    mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
+    mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
+    mxp_b     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
+    mtail     nfet_01v8 1 4     sa_mtail1 vbn vss vss
+    mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
+    mtrack    nfet_01v8 1 0.5   sa_mpair clkb sa_mtail vss
+    mhold     nfet_01v8 1 0.5   sa_mlatch clki sa_mtail vss
+    mloadp    pfet_01v8 1 6     sa_mp vbp vdda sa_mp
+    mloadn    pfet_01v8 1 6     sa_mn vbp vdda sa_mn
+    stail     nfet_01v8 1 4     sa_stail1 vbn vss vss
+    scut      nfet_01v8 1 0.5   sa_stail en sa_stail1 vss
+    strack    nfet_01v8 1 0.5   sa_spair clki sa_stail vss
+    shold     nfet_01v8 1 0.5   sa_slatch clkb sa_stail vss
+    sinp      nfet_01v8 1 0.5   qn sa_mp sa_spair vss
+    sinn      nfet_01v8 1 0.5   qp sa_mn sa_spair vss
+    sxp       nfet_01v8 1 0.5   qn qp sa_slatch vss
+    sxn       nfet_01v8 1 0.5   qp qn sa_slatch vss
+    sloadp    pfet_01v8 1 6     qp vbp vdda qp
+    sloadn    pfet_01v8 1 6     qn vbp vdda qn
+    cv_tail   nfet_01v8 0.42 0.15 cv_tail clkb cv_foot vss
+    cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
+    cv_dummy_p nfet_01v8 0.42 0.7 clkb qp clkb vss
+    cv_in_p   nfet_01v8 0.42 0.7  cv_drain_p qp cv_tail vss
+    cv_in_n   nfet_01v8 0.42 0.7  cv_drain_n qn cv_tail vss
+    cv_dummy_n nfet_01v8 0.42 0.7 clkb qn clkb vss
+    cv_cross_np nfet_01v8 0.84 0.5 cv_latch_p cv_latch_n cv_drain_p vss
+    cv_cross_nn nfet_01v8 0.84 0.5 cv_latch_n cv_latch_p cv_drain_n vss
+    cv_set_nh nfet_01v8 0.42 0.15 cv_held cv_held_n cv_set_mid vss
+    cv_set_nl nfet_01v8 0.42 0.15 cv_set_mid cv_latch_p vss vss
+    cv_reset_ne nfet_01v8 0.42 0.5 cv_held_n en cv_reset_top vss
+    cv_reset_nh nfet_01v8 0.42 0.15 cv_reset_top cv_held cv_reset_mid vss
+    cv_reset_nl nfet_01v8 0.42 0.15 cv_reset_mid cv_latch_n vss vss
+    cv_drive_n nfet_01v8 0.42 0.15 dout cv_held_n vss vss
+    cv_cross_pp pfet_01v8_hvt 0.42 0.15 cv_latch_p cv_latch_n vdda vdda
+    cv_cross_pn pfet_01v8_hvt 0.42 0.15 cv_latch_n cv_latch_p vdda vdda
+    cv_reset_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p clkb vdda vdda
+    cv_reset_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n clkb vdda vdda
+    cv_reset_dp pfet_01v8_hvt 0.42 0.15 cv_drain_p clkb vdda vdda
+    cv_reset_dn pfet_01v8_hvt 0.42 0.15 cv_drain_n clkb vdda vdda
+    cv_sleep_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p en vdda vdda
+    cv_sleep_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n en vdda vdda
+    cv_set_pl pfet_01v8_hvt 0.42 0.15 cv_held cv_latch_p vdda vdda
+    cv_set_ph pfet_01v8_hvt 0.42 0.15 cv_held cv_held_n vdda vdda
+    cv_reset_pl pfet_01v8_hvt 0.42 0.15 cv_held_n cv_latch_n vdda vdda
+    cv_reset_ph pfet_01v8_hvt 0.42 0.15 cv_held_n cv_held vdda vdda
+    cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
+    cv_drive_p pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
+    clkbn     nfet_01v8 0.42 1  clkb clk clkbm vss
+    clkbnen   nfet_01v8 0.42 1  clkbm en vss vss
+    clkin     nfet_01v8 0.42 1  clki clkb vss vss
+    enbn      nfet_01v8 0.42 1  enb en vss vss
+    rampreset nfet_01v8 0.42 0.15 ramp clkb vss vss
+    pchdn     nfet_01v8 0.42 0.5  pchb ramp vss vss
+    clkbp     pfet_01v8 0.42 1  clkb clk vdda vdda
+    clkbpen   pfet_01v8 0.42 1  clkb en vdda vdda
+    clkip     pfet_01v8 0.42 1  clki clkb vdda vdda
+    enbp      pfet_01v8 0.42 1  enb en vdda vdda
+    rampon    pfet_01v8 0.42 1  rampsrc clkb vdda vdda
+    ramp0     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
+    ramp1     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
+    pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
+}
+
+# array columns: outer ground, bitline, shield, reference bitline, outer ground
+set cell_a [expr {$cell_l / 2.0 + 0.145}]
+set x_left [expr {-$cell_a - 0.9}]
+set x_outer_left [expr {$cell_a + 0.85}]
+set x_bl [expr {$x_outer_left + 0.8}]
+set x_shield [expr {$x_bl + 0.8}]
+set x_rbl [expr {$x_shield + 0.8}]
+set x_outer_right [expr {$x_rbl + 0.8}]
+set x_ref_drain [expr {$x_outer_right + 1.0}]
+set ref_x [expr {$x_ref_drain + $ref_l / 2.0 + 0.145}]
+set x_ref_source [expr {$ref_x + $ref_l / 2.0 + 0.145}]
+set margin_x [expr {$x_ref_drain + $margin_l / 2.0 + 0.145}]
+set x_margin_source [expr {$margin_x + $margin_l / 2.0 + 0.145}]
+set reserved [list [expr {$x_left - 0.6}] $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right \
+    $x_ref_source $x_margin_source [expr {$x_margin_source + 1.0}]]
+
+# periphery row at y = 0, placed left to right
+set stubs {}
+set x $x_left
+set previous ""
+set tap_x [expr {$x + 0.3}]
+lappend reserved $tap_x
+lappend stubs [list vss $tap_x -2.0 tap]
+set x [expr {$x + 0.8}]
+foreach {name model w l drain gate source body} $devices {
+    lassign [terminals $model $w $l] a yc pad gate_x tie_x
+    lassign [extent $model $l $a $gate_x] left right
+    set pfet [string match pfet* $model]
+    if {$previous eq ""} {
+        set gap 0.0
+    } elseif {$pfet && [lindex $previous 0] eq $model && [lindex $previous 1] eq $body && $body eq "vdda"} {
+        set gap 0.0
+    } elseif {$pfet && [lindex $previous 2]} {
+        set gap 1.3
+    } elseif {$pfet || [lindex $previous 2]} {
+        set gap 0.6
+    } else {
+        set gap 0.5
+    }
+    set cx [expr {$x + $gap + $left}]
+    set points [list [expr {-$a}] $a $gate_x]
+    if {$pfet} {lappend points $tie_x}
+    while 1 {
+        set clear 1
+        foreach point $points {
+            foreach taken $reserved {
+                if {abs($cx + $point - $taken) < 0.45} {set clear 0}
+            }
+        }
+        if {$clear} break
+        set cx [expr {$cx + 0.05}]
+    }
+    place $model $w $l $cx 0
+    if {$gate_x != 0.0} {
+        rect metal1 $cx [expr {$pad - 0.115}] [expr {$cx + $gate_x}] [expr {$pad + 0.115}]
+    }
+    lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
+        [list $source [expr {$cx - $a}] $yc sd]
+    if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
+    foreach point $points {lappend reserved [expr {$cx + $point}]}
+    set x [expr {$cx + $right}]
+    set previous [list $model $body $pfet]
+}
+set x_row_end $x
+
+# substrate tap under the row
+rect psubdiff [expr {$x_left - 0.2}] -2.2 [expr {$x_row_end + 0.2}] -1.8
+rect psc $x_left -2.085 $x_row_end -1.915
+rect locali [expr {$x_left - 0.08}] -2.085 [expr {$x_row_end + 0.08}] -1.915
+
+# channel tracks, shields around the bitlines at the top
+set nets {}
+foreach stub $stubs {
+    set net [lindex $stub 0]
+    if {$net ni $nets && $net ni {vss bl rbl}} {lappend nets $net}
+}
+set tracks [concat {vss bl vss rbl vss} $nets]
+set track_count [llength $tracks]
+set channel_bottom 2.4
+proc track_y {index} {
+    global channel_bottom track_count track_pitch
+    return [expr {$channel_bottom + $track_pitch * ($track_count - 1 - $index)}]
+}
+foreach net [lsort -unique $tracks] {
+    set track($net) [lsearch -all $tracks $net]
+}
+set channel_top [track_y 0]
+set x_end [expr {$x_row_end + 1.0}]
+
+# stubs from the row up to their track
+foreach stub $stubs {
+    lassign $stub net sx sy kind
+    set index [lindex $track($net) end]
+    set ty [track_y $index]
+    switch $kind {
+        tap {tap_via $sx $sy}
+        sd {via $sx $sy y}
+        default {via $sx $sy}
+    }
+    rect metal2 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$ty + 0.16}]
+    via $sx $ty
+    lappend track_points($index) $sx
+}
+
+# cell array above the channel
+set array_y0 [expr {$channel_top + 2.4}]
+set rows 19
+set array_top [expr {$array_y0 + ($rows - 1) * $row_pitch + 1.0}]
+lassign [terminals nfet_01v8 $cell_w $cell_l] a yc pad
+lassign [terminals nfet_01v8 $ref_w $ref_l] ref_a ref_yc ref_pad
+lassign [terminals nfet_01v8 $margin_w $margin_l] margin_a margin_yc margin_pad
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$array_y0 + $row * $row_pitch}]
+    set k [expr {$row - 2}]
+    if {$row == 1} {
+        place nfet_01v8 $margin_w $margin_l $margin_x $y
+        set gy [expr {$y + $margin_pad}]
+        rect metal1 $x_left [expr {$gy - 0.115}] $margin_x [expr {$gy + 0.115}]
+        pin mwl metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
+        set dy [expr {$y + $margin_yc}]
+        rect metal1 [expr {$x_rbl - 0.16}] [expr {$dy - 0.13}] [expr {$x_ref_drain + 0.115}] [expr {$dy + 0.13}]
+        via $x_rbl $dy
+        via $x_margin_source $dy
+        continue
+    }
+    place nfet_01v8 $cell_w $cell_l 0 $y
+    set dy [expr {$y + $yc}]
+    if {$row == 0 || $row == $rows - 1} {
+        # end dummies, every terminal on vss
+        rect metal1 [expr {-$a - 0.115}] [expr {$dy - $cell_w / 2.0}] [expr {$a + 0.115}] [expr {$y + $pad + 0.115}]
+        rect metal1 $a [expr {$dy - 0.13}] [expr {$x_outer_left + 0.16}] [expr {$dy + 0.13}]
+        via $x_outer_left $dy
+        continue
+    }
+    rect metal1 [expr {$a - 0.115}] [expr {$dy - 0.13}] [expr {$x_bl + 0.16}] [expr {$dy + 0.13}]
+    via $x_bl $dy
+    rect metal1 $x_left [expr {$dy - 0.13}] [expr {-$a + 0.115}] [expr {$dy + 0.13}]
+    pin s$k metal1 $x_left [expr {$dy - 0.13}] [expr {$x_left + 0.3}] [expr {$dy + 0.13}]
+    place nfet_01v8 $ref_w $ref_l $ref_x $y
+    set gy [expr {$y + $pad}]
+    rect metal1 $x_left [expr {$gy - 0.115}] $ref_x [expr {$gy + 0.115}]
+    pin wl$k metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
+    set ry [expr {$y + $ref_yc}]
+    rect metal1 [expr {$x_rbl - 0.16}] [expr {$ry - 0.13}] [expr {$x_ref_drain + 0.115}] [expr {$ry + 0.13}]
+    via $x_rbl $ry
+    via $x_ref_source $ry
+}
+
+# substrate taps on both sides of the array
+set tap_left [expr {$x_left - 0.6}]
+set tap_right [expr {$x_margin_source + 1.0}]
+foreach tap_x [list $tap_left $tap_right] {
+    rect psubdiff [expr {$tap_x - 0.2}] [expr {$array_y0 - 1.2}] [expr {$tap_x + 0.2}] $array_top
+    rect psc [expr {$tap_x - 0.085}] [expr {$array_y0 - 1.08}] [expr {$tap_x + 0.085}] [expr {$array_top - 0.12}]
+    rect locali [expr {$tap_x - 0.085}] [expr {$array_y0 - 1.16}] [expr {$tap_x + 0.085}] [expr {$array_top - 0.04}]
+    tap_via $tap_x [expr {$array_y0 - 0.9}]
+}
+
+# array lines down to the channel
+foreach {line_x net top} [list \
+        $tap_left vss [expr {$array_y0 - 0.9}] $tap_right vss [expr {$array_y0 - 0.9}] \
+        $x_outer_left vss $array_top $x_bl bl $array_top $x_shield vss $array_top \
+        $x_rbl rbl $array_top $x_outer_right vss $array_top \
+        $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
+        $x_margin_source vss [expr {$array_y0 + $row_pitch + 0.3}]] {
+    set index [lindex $track($net) 0]
+    set ty [track_y $index]
+    rect metal2 [expr {$line_x - 0.13}] [expr {$ty - 0.16}] [expr {$line_x + 0.13}] $top
+    via $line_x $ty
+    lappend track_points($index) $line_x
+}
+pin bl metal2 [expr {$x_bl - 0.13}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.13}] $array_top
+pin rbl metal2 [expr {$x_rbl - 0.13}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.13}] $array_top
+
+# tracks, the ground tracks joined at the right end
+set ports {clk en vbn vbp vbd dout vdda vss}
+foreach index $track(vss) {lappend track_points($index) $x_end}
+foreach net $ports {lappend track_points([lindex $track($net) 0]) [expr {$x_end + 1.0}]}
+for {set index 0} {$index < $track_count} {incr index} {
+    set ty [track_y $index]
+    set points [lsort -real $track_points($index)]
+    rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - 0.13}] [expr {[lindex $points end] + 0.3}] [expr {$ty + 0.13}]
+}
+set first [track_y [lindex $track(vss) 0]]
+set last [track_y [lindex $track(vss) end]]
+rect metal2 [expr {$x_end - 0.13}] [expr {$last - 0.16}] [expr {$x_end + 0.13}] [expr {$first + 0.16}]
+foreach index $track(vss) {via $x_end [track_y $index]}
+foreach net $ports {
+    set ty [track_y [lindex $track($net) 0]]
+    pin $net metal1 [expr {$x_end + 1.0}] [expr {$ty - 0.13}] [expr {$x_end + 1.3}] [expr {$ty + 0.13}]
+}
+
+select top cell
+drc catchup
+drc check
+drc catchup
+set errors 0
+foreach {why boxes} [drc listall why] {
+    incr errors [llength $boxes]
+    set first [lmap v [lindex $boxes 0] {expr {$v / 200.0}}]
+    puts "magic drc: $why, [llength $boxes] at $first ..."
+}
+puts "magic drc: $errors errors"
+gds write $output/rom_column.gds
+quit -noprompt
