@@ -38,6 +38,11 @@ proc tap_via {x y} {
     via $x $y
 }
 
+proc shield_piece {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.6}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+    via $x $y y
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -173,12 +178,12 @@ set devices {
 # array columns: outer ground, bitline, shield, reference bitline, outer ground
 set cell_a [expr {$cell_l / 2.0 + 0.145}]
 set x_left [expr {-$cell_a - 0.9}]
-set x_outer_left [expr {$cell_a + 0.85}]
-set x_bl [expr {$x_outer_left + 0.8}]
-set x_shield [expr {$x_bl + 0.8}]
-set x_rbl [expr {$x_shield + 0.8}]
-set x_outer_right [expr {$x_rbl + 0.8}]
-set x_ref_drain [expr {$x_outer_right + 1.0}]
+set x_bl $cell_a
+set x_outer_left [expr {$x_bl - 1.0}]
+set x_shield [expr {$x_bl + 1.0}]
+set x_rbl [expr {$x_bl + 2.0}]
+set x_outer_right [expr {$x_rbl + 1.0}]
+set x_ref_drain $x_rbl
 set ref_x [expr {$x_ref_drain + $ref_l / 2.0 + 0.145}]
 set x_ref_source [expr {$ref_x + $ref_l / 2.0 + 0.145}]
 set margin_x [expr {$x_ref_drain + $margin_l / 2.0 + 0.145}]
@@ -240,24 +245,40 @@ rect psubdiff [expr {$x_left - 0.2}] -2.2 [expr {$x_row_end + 0.2}] -1.8
 rect psc $x_left -2.085 $x_row_end -1.915
 rect locali [expr {$x_left - 0.08}] -2.085 [expr {$x_row_end + 0.08}] -1.915
 
-# channel tracks, shields around the bitlines at the top
-set nets {}
+# channel tracks: nets that do not overlap share a track, and the bitlines run at the bottom between ground tracks
+set ports {clk en vbn vbp vbd dout vdda vss}
+set x_end [expr {$x_row_end + 1.0}]
 foreach stub $stubs {
-    set net [lindex $stub 0]
-    if {$net ni $nets && $net ni {vss bl rbl}} {lappend nets $net}
+    lassign $stub net sx
+    if {$net ni {vss bl rbl}} {lappend span($net) $sx}
 }
-set tracks [concat {vss bl vss rbl vss} $nets]
-set track_count [llength $tracks]
+foreach net $ports {
+    if {[info exists span($net)]} {lappend span($net) [expr {$x_end + 1.0}]}
+}
+set order {}
+foreach net [array names span] {
+    lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+}
+set row_ends {}
+foreach item [lsort -real -index 1 $order] {
+    lassign $item net low high
+    set index 0
+    while {$index < [llength $row_ends] && [lindex $row_ends $index] + 0.8 > $low} {incr index}
+    if {$index == [llength $row_ends]} {lappend row_ends $high} else {lset row_ends $index $high}
+    set track($net) $index
+}
+set shared [llength $row_ends]
+set group {vss {} bl {} vss {} rbl {} vss}
+set track_count [expr {$shared + [llength $group]}]
+foreach net {vss bl rbl} {
+    set track($net) [lmap index [lsearch -all $group $net] {expr {$index + $shared}}]
+}
 set channel_bottom 2.4
 proc track_y {index} {
     global channel_bottom track_count track_pitch
     return [expr {$channel_bottom + $track_pitch * ($track_count - 1 - $index)}]
 }
-foreach net [lsort -unique $tracks] {
-    set track($net) [lsearch -all $tracks $net]
-}
 set channel_top [track_y 0]
-set x_end [expr {$x_row_end + 1.0}]
 
 # stubs from the row up to their track
 foreach stub $stubs {
@@ -271,7 +292,7 @@ foreach stub $stubs {
     }
     rect metal2 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$ty + 0.16}]
     via $sx $ty
-    lappend track_points($index) $sx
+    lappend track_points($index,$net) $sx
 }
 
 # cell array above the channel
@@ -290,8 +311,8 @@ for {set row 0} {$row < $rows} {incr row} {
         rect metal1 $x_left [expr {$gy - 0.115}] $margin_x [expr {$gy + 0.115}]
         pin mwl metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
         set dy [expr {$y + $margin_yc}]
-        rect metal1 [expr {$x_rbl - 0.16}] [expr {$dy - 0.13}] [expr {$x_ref_drain + 0.115}] [expr {$dy + 0.13}]
-        via $x_rbl $dy
+        via $x_rbl $dy y
+        shield_piece $x_shield $dy
         via $x_margin_source $dy
         continue
     }
@@ -300,12 +321,11 @@ for {set row 0} {$row < $rows} {incr row} {
     if {$row == 0 || $row == $rows - 1} {
         # end dummies, every terminal on vss
         rect metal1 [expr {-$a - 0.115}] [expr {$dy - $cell_w / 2.0}] [expr {$a + 0.115}] [expr {$y + $pad + 0.115}]
-        rect metal1 $a [expr {$dy - 0.13}] [expr {$x_outer_left + 0.16}] [expr {$dy + 0.13}]
         via $x_outer_left $dy
         continue
     }
-    rect metal1 [expr {$a - 0.115}] [expr {$dy - 0.13}] [expr {$x_bl + 0.16}] [expr {$dy + 0.13}]
-    via $x_bl $dy
+    via $x_bl $dy y
+    shield_piece $x_shield $dy
     rect metal1 $x_left [expr {$dy - 0.13}] [expr {-$a + 0.115}] [expr {$dy + 0.13}]
     pin s$k metal1 $x_left [expr {$dy - 0.13}] [expr {$x_left + 0.3}] [expr {$dy + 0.13}]
     place nfet_01v8 $ref_w $ref_l $ref_x $y
@@ -313,8 +333,7 @@ for {set row 0} {$row < $rows} {incr row} {
     rect metal1 $x_left [expr {$gy - 0.115}] $ref_x [expr {$gy + 0.115}]
     pin wl$k metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
     set ry [expr {$y + $ref_yc}]
-    rect metal1 [expr {$x_rbl - 0.16}] [expr {$ry - 0.13}] [expr {$x_ref_drain + 0.115}] [expr {$ry + 0.13}]
-    via $x_rbl $ry
+    via $x_rbl $ry y
     via $x_ref_source $ry
 }
 
@@ -337,20 +356,19 @@ foreach {line_x net top} [list \
         $x_margin_source vss [expr {$array_y0 + $row_pitch + 0.3}]] {
     set index [lindex $track($net) 0]
     set ty [track_y $index]
-    rect metal2 [expr {$line_x - 0.13}] [expr {$ty - 0.16}] [expr {$line_x + 0.13}] $top
+    rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
-    lappend track_points($index) $line_x
+    lappend track_points($index,$net) $line_x
 }
-pin bl metal2 [expr {$x_bl - 0.13}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.13}] $array_top
-pin rbl metal2 [expr {$x_rbl - 0.13}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.13}] $array_top
+pin bl metal2 [expr {$x_bl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.07}] $array_top
+pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.07}] $array_top
 
 # tracks, the ground tracks joined at the right end
-set ports {clk en vbn vbp vbd dout vdda vss}
-foreach index $track(vss) {lappend track_points($index) $x_end}
-foreach net $ports {lappend track_points([lindex $track($net) 0]) [expr {$x_end + 1.0}]}
-for {set index 0} {$index < $track_count} {incr index} {
-    set ty [track_y $index]
-    set points [lsort -real $track_points($index)]
+foreach index $track(vss) {lappend track_points($index,vss) $x_end}
+foreach net $ports {lappend track_points([lindex $track($net) 0],$net) [expr {$x_end + 1.0}]}
+foreach key [array names track_points] {
+    set ty [track_y [lindex [split $key ,] 0]]
+    set points [lsort -real $track_points($key)]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - 0.13}] [expr {[lindex $points end] + 0.3}] [expr {$ty + 0.13}]
 }
 set first [track_y [lindex $track(vss) 0]]
