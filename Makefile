@@ -2,7 +2,7 @@ PYTHON ?= python3
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores layout read test clean
+.PHONY: all rtl cores layout layout-image read test clean
 
 all: rtl cores
 
@@ -27,6 +27,9 @@ build/layout/rom_column.gds: layout/rom_column.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $(@D)/rom_column.log 2>&1
 	grep -q "magic drc: 0 errors" $(@D)/rom_column.log || (rm -f $@; exit 1)
+
+layout-image: build/layout/rom_column.gds
+	$(PYTHON_EXE) tools/render_layout.py $< doc/rom_column_layout.png
 
 read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
