@@ -8,7 +8,7 @@ set margin_l 24
 
 set cell_w 1
 set cell_l 6
-set row_pitch 2.0
+set row_pitch 1.8
 set track_pitch 0.5
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -99,8 +99,8 @@ proc extent {model l a gate_x} {
 load rom_column -silent
 snap internal
 
-# periphery devices: name model w l drain gate source body
-set devices {
+# bitline devices, in the row under the array: name model w l drain gate source body
+set head_devices {
     dummy_a   nfet_01v8 0.5 2   vss vss vss vss
     minp_a    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
     minn_a    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
@@ -111,6 +111,10 @@ set devices {
     clamprbl  nfet_01v8 0.42 1  rbl enb vss vss
     prebl     pfet_01v8 0.42 1  bl pchb vdda vdda
     prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
+}
+
+# the rest of the periphery
+set devices {
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
@@ -175,81 +179,110 @@ set devices {
     pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
 }
 
-# array columns: outer ground, bitline, shield, reference bitline, outer ground
+# array columns: outer ground, bitline over the cell drains, shield, reference bitline over the reference drains, outer ground
 set cell_a [expr {$cell_l / 2.0 + 0.145}]
 set x_left [expr {-$cell_a - 0.9}]
 set x_bl $cell_a
-set x_outer_left [expr {$x_bl - 1.0}]
-set x_shield [expr {$x_bl + 1.0}]
-set x_rbl [expr {$x_bl + 2.0}]
-set x_outer_right [expr {$x_rbl + 1.0}]
-set x_ref_drain $x_rbl
-set ref_x [expr {$x_ref_drain + $ref_l / 2.0 + 0.145}]
+set x_outer_left [expr {$x_bl - 1.5}]
+set x_shield [expr {$x_bl + 1.5}]
+set x_rbl [expr {$x_bl + 3.0}]
+set x_outer_right [expr {$x_rbl + 1.5}]
+set ref_x [expr {$x_rbl + $ref_l / 2.0 + 0.145}]
 set x_ref_source [expr {$ref_x + $ref_l / 2.0 + 0.145}]
-set margin_x [expr {$x_ref_drain + $margin_l / 2.0 + 0.145}]
+set margin_x [expr {$x_rbl + $margin_l / 2.0 + 0.145}]
 set x_margin_source [expr {$margin_x + $margin_l / 2.0 + 0.145}]
-set reserved [list [expr {$x_left - 0.6}] $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right \
-    $x_ref_source $x_margin_source [expr {$x_margin_source + 1.0}]]
+set tap_left [expr {$x_left - 0.6}]
+set tap_right [expr {$x_margin_source + 1.0}]
+set reserved [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_source $tap_right]
 
-# periphery row at y = 0, placed left to right
-set stubs {}
-set x $x_left
-set previous ""
-set tap_x [expr {$x + 0.3}]
-lappend reserved $tap_x
-lappend stubs [list vss $tap_x -2.0 tap]
-set x [expr {$x + 0.8}]
-foreach {name model w l drain gate source body} $devices {
-    lassign [terminals $model $w $l] a yc pad gate_x tie_x
-    lassign [extent $model $l $a $gate_x] left right
-    set pfet [string match pfet* $model]
-    if {$previous eq ""} {
-        set gap 0.0
-    } elseif {$pfet && [lindex $previous 0] eq $model && [lindex $previous 1] eq $body && $body eq "vdda"} {
-        set gap 0.0
-    } elseif {$pfet && [lindex $previous 2]} {
-        set gap 1.3
-    } elseif {$pfet || [lindex $previous 2]} {
-        set gap 0.6
-    } else {
-        set gap 0.5
-    }
-    set cx [expr {$x + $gap + $left}]
-    set points [list [expr {-$a}] $a $gate_x]
-    if {$pfet} {lappend points $tie_x}
+# every vertical wire of the periphery gets its own x
+proc clear_x {x points} {
+    global reserved
     while 1 {
         set clear 1
         foreach point $points {
             foreach taken $reserved {
-                if {abs($cx + $point - $taken) < 0.45} {set clear 0}
+                if {abs($x + $point - $taken) < 0.45} {set clear 0}
             }
         }
-        if {$clear} break
-        set cx [expr {$cx + 0.05}]
+        if {$clear} {return $x}
+        set x [expr {$x + 0.05}]
     }
-    place $model $w $l $cx 0
-    if {$gate_x != 0.0} {
-        rect metal1 $cx [expr {$pad - 0.115}] [expr {$cx + $gate_x}] [expr {$pad + 0.115}]
-    }
-    lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
-        [list $source [expr {$cx - $a}] $yc sd]
-    if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
-    foreach point $points {lappend reserved [expr {$cx + $point}]}
-    set x [expr {$cx + $right}]
-    set previous [list $model $body $pfet]
 }
-set x_row_end $x
 
-# substrate tap under the row
-rect psubdiff [expr {$x_left - 0.2}] -2.2 [expr {$x_row_end + 0.2}] -1.8
-rect psc $x_left -2.085 $x_row_end -1.915
-rect locali [expr {$x_left - 0.08}] -2.085 [expr {$x_row_end + 0.08}] -1.915
+# devices left to right with a substrate tie first; stubs are net, x, y over the row, kind
+proc arrange {devices x} {
+    global reserved
+    set tap_x [clear_x [expr {$x + 0.3}] 0]
+    lappend reserved $tap_x
+    set stubs [list [list vss $tap_x -2.0 tap]]
+    set placed {}
+    set x [expr {$tap_x + 0.5}]
+    set previous ""
+    foreach {name model w l drain gate source body} $devices {
+        lassign [terminals $model $w $l] a yc pad gate_x tie_x
+        lassign [extent $model $l $a $gate_x] left right
+        set pfet [string match pfet* $model]
+        if {$previous eq ""} {
+            set gap 0.0
+        } elseif {$pfet && [lindex $previous 0] eq $model && [lindex $previous 1] eq $body && $body eq "vdda"} {
+            set gap 0.0
+        } elseif {$pfet && [lindex $previous 2]} {
+            set gap 1.3
+        } elseif {$pfet || [lindex $previous 2]} {
+            set gap 0.6
+        } else {
+            set gap 0.5
+        }
+        set points [list [expr {-$a}] $a $gate_x]
+        if {$pfet} {lappend points $tie_x}
+        set cx [clear_x [expr {$x + $gap + $left}] $points]
+        lappend placed [list $model $w $l $cx $pad $gate_x]
+        lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
+            [list $source [expr {$cx - $a}] $yc sd]
+        if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
+        foreach point $points {lappend reserved [expr {$cx + $point}]}
+        set x [expr {$cx + $right}]
+        set previous [list $model $body $pfet]
+    }
+    return [list $placed $stubs $x]
+}
 
-# channel tracks: nets that do not overlap share a track, and the bitlines run at the bottom between ground tracks
+proc draw_row {placed y x_start x_end} {
+    foreach device $placed {
+        lassign $device model w l cx pad gate_x
+        place $model $w $l $cx $y
+        if {$gate_x != 0.0} {
+            rect metal1 $cx [expr {$y + $pad - 0.115}] [expr {$cx + $gate_x}] [expr {$y + $pad + 0.115}]
+        }
+    }
+    rect psubdiff [expr {$x_start - 0.2}] [expr {$y - 2.2}] [expr {$x_end + 0.2}] [expr {$y - 1.8}]
+    rect psc $x_start [expr {$y - 2.085}] $x_end [expr {$y - 1.915}]
+    rect locali [expr {$x_start - 0.08}] [expr {$y - 2.085}] [expr {$x_end + 0.08}] [expr {$y - 1.915}]
+}
+
+proc stub {net sx sy kind ty} {
+    global track_points
+    switch $kind {
+        tap {tap_via $sx $sy}
+        sd {via $sx $sy y}
+        default {via $sx $sy}
+    }
+    rect metal2 [expr {$sx - 0.13}] [expr {min($sy, $ty) - 0.16}] [expr {$sx + 0.13}] [expr {max($sy, $ty) + 0.16}]
+    via $sx $ty
+    lappend track_points($ty,$net) $sx
+}
+
+lassign [arrange $head_devices $x_left] head_placed head_stubs head_end
+set x_riser [expr {max($head_end, $tap_right) + 1.0}]
+lappend reserved $x_riser
+lassign [arrange $devices $x_left] main_placed main_stubs main_end
+set x_end [expr {max($main_end, $x_riser) + 1.0}]
+
+# main channel: nets that do not overlap share a track, ground runs along the bottom
 set ports {clk en vbn vbp vbd dout vdda vss}
-set x_end [expr {$x_row_end + 1.0}]
-foreach stub $stubs {
-    lassign $stub net sx
+foreach item [concat $main_stubs $head_stubs] {
+    lassign $item net sx
     if {$net ni {vss bl rbl}} {lappend span($net) $sx}
 }
 foreach net $ports {
@@ -268,35 +301,39 @@ foreach item [lsort -real -index 1 $order] {
     set track($net) $index
 }
 set shared [llength $row_ends]
-set group {vss {} bl {} vss {} rbl {} vss}
-set track_count [expr {$shared + [llength $group]}]
-foreach net {vss bl rbl} {
-    set track($net) [lmap index [lsearch -all $group $net] {expr {$index + $shared}}]
+set track_y(vss) 2.4
+foreach net [array names track] {
+    set track_y($net) [expr {2.4 + $track_pitch * ($shared - $track($net))}]
 }
-set channel_bottom 2.4
-proc track_y {index} {
-    global channel_bottom track_count track_pitch
-    return [expr {$channel_bottom + $track_pitch * ($track_count - 1 - $index)}]
-}
-set channel_top [track_y 0]
+set main_top [expr {2.4 + $track_pitch * $shared}]
 
-# stubs from the row up to their track
-foreach stub $stubs {
-    lassign $stub net sx sy kind
-    set index [lindex $track($net) end]
-    set ty [track_y $index]
-    switch $kind {
-        tap {tap_via $sx $sy}
-        sd {via $sx $sy y}
-        default {via $sx $sy}
+# head row and its channel: the bitlines between ground tracks
+set head_y [expr {$main_top + 2.8}]
+set head_tracks {}
+foreach offset {2.4 3.9 5.4 6.9 8.4} {
+    lappend head_tracks [expr {$head_y + $offset}]
+}
+lassign $head_tracks head_vss_low rbl_y head_vss_mid bl_y head_vss_top
+set head_track_y(bl) $bl_y
+set head_track_y(rbl) $rbl_y
+
+draw_row $main_placed 0 $x_left $main_end
+draw_row $head_placed $head_y $x_left $head_end
+foreach item $main_stubs {
+    lassign $item net sx sy kind
+    stub $net $sx $sy $kind $track_y($net)
+}
+foreach item $head_stubs {
+    lassign $item net sx sy kind
+    if {$net in {bl rbl}} {
+        stub $net $sx [expr {$head_y + $sy}] $kind $head_track_y($net)
+    } else {
+        stub $net $sx [expr {$head_y + $sy}] $kind $track_y($net)
     }
-    rect metal2 [expr {$sx - 0.13}] [expr {$sy - 0.16}] [expr {$sx + 0.13}] [expr {$ty + 0.16}]
-    via $sx $ty
-    lappend track_points($index,$net) $sx
 }
 
-# cell array above the channel
-set array_y0 [expr {$channel_top + 2.4}]
+# cell array above the head channel
+set array_y0 [expr {$head_vss_top + 2.4}]
 set rows 19
 set array_top [expr {$array_y0 + ($rows - 1) * $row_pitch + 1.0}]
 lassign [terminals nfet_01v8 $cell_w $cell_l] a yc pad
@@ -338,8 +375,6 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # substrate taps on both sides of the array
-set tap_left [expr {$x_left - 0.6}]
-set tap_right [expr {$x_margin_source + 1.0}]
 foreach tap_x [list $tap_left $tap_right] {
     rect psubdiff [expr {$tap_x - 0.2}] [expr {$array_y0 - 1.2}] [expr {$tap_x + 0.2}] $array_top
     rect psc [expr {$tap_x - 0.085}] [expr {$array_y0 - 1.08}] [expr {$tap_x + 0.085}] [expr {$array_top - 0.12}]
@@ -347,36 +382,38 @@ foreach tap_x [list $tap_left $tap_right] {
     tap_via $tap_x [expr {$array_y0 - 0.9}]
 }
 
-# array lines down to the channel
+# array lines down to the head channel
 foreach {line_x net top} [list \
         $tap_left vss [expr {$array_y0 - 0.9}] $tap_right vss [expr {$array_y0 - 0.9}] \
         $x_outer_left vss $array_top $x_bl bl $array_top $x_shield vss $array_top \
         $x_rbl rbl $array_top $x_outer_right vss $array_top \
         $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
         $x_margin_source vss [expr {$array_y0 + $row_pitch + 0.3}]] {
-    set index [lindex $track($net) 0]
-    set ty [track_y $index]
+    set ty [expr {$net eq "vss" ? $head_vss_top : $head_track_y($net)}]
     rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
-    lappend track_points($index,$net) $line_x
+    lappend track_points($ty,$net) $line_x
 }
 pin bl metal2 [expr {$x_bl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.07}] $array_top
 pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.07}] $array_top
 
-# tracks, the ground tracks joined at the right end
-foreach index $track(vss) {lappend track_points($index,vss) $x_end}
-foreach net $ports {lappend track_points([lindex $track($net) 0],$net) [expr {$x_end + 1.0}]}
+# ground riser from the main channel to the head tracks
+rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
+foreach ty [list $track_y(vss) $head_vss_low $head_vss_mid $head_vss_top] {
+    via $x_riser $ty
+    lappend track_points($ty,vss) $x_riser
+    lappend track_points($ty,vss) $x_left
+}
+
+# tracks and port pins
+foreach net $ports {lappend track_points($track_y($net),$net) [expr {$x_end + 1.0}]}
 foreach key [array names track_points] {
-    set ty [track_y [lindex [split $key ,] 0]]
+    set ty [lindex [split $key ,] 0]
     set points [lsort -real $track_points($key)]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - 0.13}] [expr {[lindex $points end] + 0.3}] [expr {$ty + 0.13}]
 }
-set first [track_y [lindex $track(vss) 0]]
-set last [track_y [lindex $track(vss) end]]
-rect metal2 [expr {$x_end - 0.13}] [expr {$last - 0.16}] [expr {$x_end + 0.13}] [expr {$first + 0.16}]
-foreach index $track(vss) {via $x_end [track_y $index]}
 foreach net $ports {
-    set ty [track_y [lindex $track($net) 0]]
+    set ty $track_y($net)
     pin $net metal1 [expr {$x_end + 1.0}] [expr {$ty - 0.13}] [expr {$x_end + 1.3}] [expr {$ty + 0.13}]
 }
 
