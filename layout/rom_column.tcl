@@ -113,8 +113,8 @@ set head_devices {
     prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
 }
 
-# the rest of the periphery
-set devices {
+# the comparator, in the row under the bitline devices
+set sense_devices {
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
@@ -135,6 +135,10 @@ set devices {
     sxn       nfet_01v8 1 0.5   qp qn sa_slatch vss
     sloadp    pfet_01v8 1 6     qp vbp vdda qp
     sloadn    pfet_01v8 1 6     qn vbp vdda qn
+}
+
+# converter, clock gating and precharge ramp, in the bottom row
+set devices {
     cv_tail   nfet_01v8 0.42 0.15 cv_tail clkb cv_foot vss
     cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
     cv_dummy_p nfet_01v8 0.42 0.7 clkb qp clkb vss
@@ -193,16 +197,21 @@ set margin_x [expr {$x_rbl + $margin_l / 2.0 + 0.145}]
 set x_margin_source [expr {$margin_x + $margin_l / 2.0 + 0.145}]
 set tap_left [expr {$x_left - 0.6}]
 set tap_right [expr {$x_margin_source + 1.0}]
-set reserved [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_source $tap_right]
+# Vertical wires of one zone never share an x. Zone 1 is the bottom row and its channel, zone 2 the
+# comparator row, its channel and the drops from the bitline row, zone 3 the bitline channel and the array.
+set reserved(1) {}
+set reserved(2) {}
+set reserved(3) [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_source $tap_right]
 
-# every vertical wire of the periphery gets its own x
-proc clear_x {x points} {
+proc clear_x {x points zones} {
     global reserved
     while 1 {
         set clear 1
         foreach point $points {
-            foreach taken $reserved {
-                if {abs($x + $point - $taken) < 0.45} {set clear 0}
+            foreach zone $zones {
+                foreach taken $reserved($zone) {
+                    if {abs($x + $point - $taken) < 0.45} {set clear 0}
+                }
             }
         }
         if {$clear} {return $x}
@@ -210,11 +219,15 @@ proc clear_x {x points} {
     }
 }
 
-# devices left to right with a substrate tie first; stubs are net, x, y over the row, kind
-proc arrange {devices x} {
+proc reserve {x zones} {
     global reserved
-    set tap_x [clear_x [expr {$x + 0.3}] 0]
-    lappend reserved $tap_x
+    foreach zone $zones {lappend reserved($zone) $x}
+}
+
+# devices left to right with a substrate tie first; stubs are net, x, y over the row, kind
+proc arrange {devices x zones} {
+    set tap_x [clear_x [expr {$x + 0.3}] 0 $zones]
+    reserve $tap_x $zones
     set stubs [list [list vss $tap_x -2.0 tap]]
     set placed {}
     set x [expr {$tap_x + 0.5}]
@@ -236,12 +249,12 @@ proc arrange {devices x} {
         }
         set points [list [expr {-$a}] $a $gate_x]
         if {$pfet} {lappend points $tie_x}
-        set cx [clear_x [expr {$x + $gap + $left}] $points]
+        set cx [clear_x [expr {$x + $gap + $left}] $points $zones]
         lappend placed [list $model $w $l $cx $pad $gate_x]
         lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
             [list $source [expr {$cx - $a}] $yc sd]
         if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
-        foreach point $points {lappend reserved [expr {$cx + $point}]}
+        foreach point $points {reserve [expr {$cx + $point}] $zones}
         set x [expr {$cx + $right}]
         set previous [list $model $body $pfet]
     }
@@ -273,63 +286,112 @@ proc stub {net sx sy kind ty} {
     lappend track_points($ty,$net) $sx
 }
 
-lassign [arrange $head_devices $x_left] head_placed head_stubs head_end
-set x_riser [expr {max($head_end, $tap_right) + 1.0}]
-lappend reserved $x_riser
-lassign [arrange $devices $x_left] main_placed main_stubs main_end
-set x_end [expr {max($main_end, $x_riser) + 1.0}]
+# nets that do not overlap share a track, ground runs along the bottom; returns the channel's height
+proc assign_tracks {channel spans bottom} {
+    global track_y track_pitch
+    set order {}
+    foreach {net points} $spans {
+        lappend order [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+    }
+    set row_ends {}
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net low high
+        set index 0
+        while {$index < [llength $row_ends] && [lindex $row_ends $index] + 0.8 > $low} {incr index}
+        if {$index == [llength $row_ends]} {lappend row_ends $high} else {lset row_ends $index $high}
+        set slot($net) $index
+    }
+    set shared [llength $row_ends]
+    set track_y($channel,vss) $bottom
+    foreach net [array names slot] {
+        set track_y($channel,$net) [expr {$bottom + $track_pitch * ($shared - $slot($net))}]
+    }
+    return [expr {$track_pitch * $shared}]
+}
 
-# main channel: nets that do not overlap share a track, ground runs along the bottom
+lassign [arrange $head_devices $x_left {2 3}] head_placed head_stubs head_end
+lassign [arrange $sense_devices $x_left 2] sense_placed sense_stubs sense_end
+lassign [arrange $devices $x_left 1] low_placed low_stubs low_end
+set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] 0 {1 2 3}]
+reserve $x_riser {1 2 3}
+
+# nets of both channels climb through the comparator row
 set ports {clk en vbn vbp vbd dout vdda vss}
-foreach item [concat $main_stubs $head_stubs] {
-    lassign $item net sx
-    if {$net ni {vss bl rbl}} {lappend span($net) $sx}
+set upper {}
+foreach item [concat $sense_stubs $head_stubs] {
+    set net [lindex $item 0]
+    if {$net ni {vss bl rbl}} {lappend span(2,$net) [lindex $item 1]}
 }
+foreach item $low_stubs {
+    set net [lindex $item 0]
+    if {$net ne "vss"} {lappend span(1,$net) [lindex $item 1]}
+}
+set climbs {}
+foreach key [array names span 1,*] {
+    set net [lindex [split $key ,] 1]
+    if {![info exists span(2,$net)]} continue
+    set points [concat $span(1,$net) $span(2,$net)]
+    set x [clear_x [expr {([tcl::mathfunc::min {*}$points] + [tcl::mathfunc::max {*}$points]) / 2.0}] 0 {1 2}]
+    reserve $x {1 2}
+    lappend span(1,$net) $x
+    lappend span(2,$net) $x
+    lappend climbs $net $x
+}
+set x_end [expr {max($low_end, $sense_end, $x_riser) + 1.0}]
 foreach net $ports {
-    if {[info exists span($net)]} {lappend span($net) [expr {$x_end + 1.0}]}
+    if {[info exists span(1,$net)]} {
+        lappend span(1,$net) [expr {$x_end + 1.0}]
+        set pin_channel($net) 1
+    } elseif {[info exists span(2,$net)]} {
+        lappend span(2,$net) [expr {$x_end + 1.0}]
+        set pin_channel($net) 2
+    }
 }
-set order {}
-foreach net [array names span] {
-    lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+set pin_channel(vss) 1
+set low_spans {}
+set upper_spans {}
+foreach key [array names span] {
+    lassign [split $key ,] channel net
+    if {$channel == 1} {lappend low_spans $net $span($key)} else {lappend upper_spans $net $span($key)}
 }
-set row_ends {}
-foreach item [lsort -real -index 1 $order] {
-    lassign $item net low high
-    set index 0
-    while {$index < [llength $row_ends] && [lindex $row_ends $index] + 0.8 > $low} {incr index}
-    if {$index == [llength $row_ends]} {lappend row_ends $high} else {lset row_ends $index $high}
-    set track($net) $index
-}
-set shared [llength $row_ends]
-set track_y(vss) 2.4
-foreach net [array names track] {
-    set track_y($net) [expr {2.4 + $track_pitch * ($shared - $track($net))}]
-}
-set main_top [expr {2.4 + $track_pitch * $shared}]
 
-# head row and its channel: the bitlines between ground tracks
-set head_y [expr {$main_top + 2.8}]
+# rows and channels from the bottom up
+set low_height [assign_tracks 1 $low_spans 2.4]
+set sense_y [expr {2.4 + $low_height + 2.8}]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}]]
+set head_y [expr {$sense_y + 2.4 + $upper_height + 2.8}]
+
+# bitline channel over the bitline devices, the bitlines between ground tracks
 set head_tracks {}
 foreach offset {2.4 3.9 5.4 6.9 8.4} {
     lappend head_tracks [expr {$head_y + $offset}]
 }
 lassign $head_tracks head_vss_low rbl_y head_vss_mid bl_y head_vss_top
-set head_track_y(bl) $bl_y
-set head_track_y(rbl) $rbl_y
+set track_y(3,bl) $bl_y
+set track_y(3,rbl) $rbl_y
 
-draw_row $main_placed 0 $x_left $main_end
+draw_row $low_placed 0 $x_left $low_end
+draw_row $sense_placed $sense_y $x_left $sense_end
 draw_row $head_placed $head_y $x_left $head_end
-foreach item $main_stubs {
+foreach item $low_stubs {
     lassign $item net sx sy kind
-    stub $net $sx $sy $kind $track_y($net)
+    stub $net $sx $sy $kind $track_y(1,$net)
+}
+foreach item $sense_stubs {
+    lassign $item net sx sy kind
+    stub $net $sx [expr {$sense_y + $sy}] $kind $track_y(2,$net)
 }
 foreach item $head_stubs {
     lassign $item net sx sy kind
-    if {$net in {bl rbl}} {
-        stub $net $sx [expr {$head_y + $sy}] $kind $head_track_y($net)
-    } else {
-        stub $net $sx [expr {$head_y + $sy}] $kind $track_y($net)
-    }
+    set channel [expr {$net in {bl rbl} ? 3 : 2}]
+    stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
+}
+foreach {net x} $climbs {
+    rect metal2 [expr {$x - 0.13}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.13}] [expr {$track_y(2,$net) + 0.16}]
+    via $x $track_y(1,$net)
+    via $x $track_y(2,$net)
+    lappend track_points($track_y(1,$net),$net) $x
+    lappend track_points($track_y(2,$net),$net) $x
 }
 
 # cell array above the head channel
@@ -389,7 +451,7 @@ foreach {line_x net top} [list \
         $x_rbl rbl $array_top $x_outer_right vss $array_top \
         $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
         $x_margin_source vss [expr {$array_y0 + $row_pitch + 0.3}]] {
-    set ty [expr {$net eq "vss" ? $head_vss_top : $head_track_y($net)}]
+    set ty [expr {$net eq "vss" ? $head_vss_top : $track_y(3,$net)}]
     rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
     lappend track_points($ty,$net) $line_x
@@ -397,23 +459,23 @@ foreach {line_x net top} [list \
 pin bl metal2 [expr {$x_bl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.07}] $array_top
 pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.07}] $array_top
 
-# ground riser from the main channel to the head tracks
-rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
-foreach ty [list $track_y(vss) $head_vss_low $head_vss_mid $head_vss_top] {
+# ground riser from the bottom channel to the bitline channel
+rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
+foreach ty [list $track_y(1,vss) $track_y(2,vss) $head_vss_low $head_vss_mid $head_vss_top] {
     via $x_riser $ty
     lappend track_points($ty,vss) $x_riser
     lappend track_points($ty,vss) $x_left
 }
 
 # tracks and port pins
-foreach net $ports {lappend track_points($track_y($net),$net) [expr {$x_end + 1.0}]}
+foreach net $ports {lappend track_points($track_y($pin_channel($net),$net),$net) [expr {$x_end + 1.0}]}
 foreach key [array names track_points] {
     set ty [lindex [split $key ,] 0]
     set points [lsort -real $track_points($key)]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - 0.13}] [expr {[lindex $points end] + 0.3}] [expr {$ty + 0.13}]
 }
 foreach net $ports {
-    set ty $track_y($net)
+    set ty $track_y($pin_channel($net),$net)
     pin $net metal1 [expr {$x_end + 1.0}] [expr {$ty - 0.13}] [expr {$x_end + 1.3}] [expr {$ty + 0.13}]
 }
 
