@@ -8,7 +8,7 @@ set margin_l 24
 
 set cell_w 1
 set cell_l 6
-set row_pitch 1.8
+set row_pitch [expr {max(1.8, max($cell_w, $ref_w, $margin_w) + 0.8)}]
 set track_pitch 0.5
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
@@ -38,8 +38,8 @@ proc tap_via {x y} {
     via $x $y
 }
 
-proc shield_piece {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.6}] [expr {$x + 0.13}] [expr {$y + 0.5}]
+proc shield_piece {x y w} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - $w / 2.0 - 0.1}] [expr {$x + 0.13}] [expr {$y + $w / 2.0}]
     via $x $y y
 }
 
@@ -411,7 +411,7 @@ for {set row 0} {$row < $rows} {incr row} {
         pin mwl metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
         set dy [expr {$y + $margin_yc}]
         via $x_rbl $dy y
-        shield_piece $x_shield $dy
+        shield_piece $x_shield $dy $margin_w
         via $x_margin_source $dy
         continue
     }
@@ -424,12 +424,14 @@ for {set row 0} {$row < $rows} {incr row} {
         continue
     }
     via $x_bl $dy y
-    shield_piece $x_shield $dy
+    shield_piece $x_shield $dy [expr {min($cell_w, $ref_w)}]
     rect metal1 $x_left [expr {$dy - 0.13}] [expr {-$a + 0.115}] [expr {$dy + 0.13}]
     pin s$k metal1 $x_left [expr {$dy - 0.13}] [expr {$x_left + 0.3}] [expr {$dy + 0.13}]
     place nfet_01v8 $ref_w $ref_l $ref_x $y
-    set gy [expr {$y + $pad}]
+    set gy [expr {$y + max($pad, $ref_pad)}]
     rect metal1 $x_left [expr {$gy - 0.115}] $ref_x [expr {$gy + 0.115}]
+    rect metal1 -0.115 [expr {$y + $pad - 0.115}] 0.115 [expr {$gy + 0.115}]
+    rect metal1 [expr {$ref_x - 0.115}] [expr {$y + $ref_pad - 0.115}] [expr {$ref_x + 0.115}] [expr {$gy + 0.115}]
     pin wl$k metal1 $x_left [expr {$gy - 0.115}] [expr {$x_left + 0.3}] [expr {$gy + 0.115}]
     set ry [expr {$y + $ref_yc}]
     via $x_rbl $ry y
