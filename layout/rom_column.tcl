@@ -1,5 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rom_column.tcl
-
 # reference slice, sizes in um
 set ref_w 1
 set ref_l 12
@@ -51,30 +49,29 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # one subcell for each device size, drawn by the kit's generator
 proc device_cell {model w l} {
-    global device_box
+    global drawn
     set name [string map {. p} "rom_column_${model}_w${w}_l${l}"]
-    if {[info exists device_box($name)]} {return $name}
+    if {[info exists drawn($name)]} {return $name}
     load $name -silent
     box values 0 0 0 0
     set guard [string match pfet* $model]
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf 1 m 1 guard $guard topc 1 botc 0 full_metal 0]]
     sky130::sky130_fd_pr__${model}_draw $params
-    select top cell
-    set device_box($name) [box values]
-    select clear
+    set drawn($name) 1
     load rom_column -silent
     return $name
 }
 
 proc place {model w l x y} {
-    global device_box
     set name [device_cell $model $w $l]
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $name child 0 0
 }
 
-# terminal points relative to the device origin: drain, gate, source, well tie
+# Terminal offsets from the device origin, as the generator draws with the gate contact on top: half the
+# source-drain distance, diffusion centre, gate pad centre, gate via and well tie. A gate too short for a
+# via between source and drain takes it beside the drain.
 proc terminals {model w l} {
     set a [expr {$l / 2.0 + 0.145}]
     if {[string match pfet* $model]} {
@@ -99,7 +96,8 @@ proc extent {model l a gate_x} {
 load rom_column -silent
 snap internal
 
-# bitline devices, in the row under the array: name model w l drain gate source body
+# Bitline devices, in the row under the array: name model w l drain gate source body. The input pair is
+# split into halves interdigitated between shorted dummies, and LVS merges the parallel halves.
 set head_devices {
     dummy_a   nfet_01v8 0.5 2   vss vss vss vss
     minp_a    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
@@ -113,7 +111,7 @@ set head_devices {
     prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
 }
 
-# the comparator, in the row under the bitline devices
+# the comparator, latch pair in common centroid
 set sense_devices {
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
@@ -197,6 +195,7 @@ set margin_x [expr {$x_rbl + $margin_l / 2.0 + 0.145}]
 set x_margin_source [expr {$margin_x + $margin_l / 2.0 + 0.145}]
 set tap_left [expr {$x_left - 0.6}]
 set tap_right [expr {$x_margin_source + 1.0}]
+
 # Vertical wires of one zone never share an x. Zone 1 is the bottom row and its channel, zone 2 the
 # comparator row, its channel and the drops from the bitline row, zone 3 the bitline channel and the array.
 set reserved(1) {}
@@ -317,7 +316,6 @@ reserve $x_riser {1 2 3}
 
 # nets of both channels climb through the comparator row
 set ports {clk en vbn vbp vbd dout vdda vss}
-set upper {}
 foreach item [concat $sense_stubs $head_stubs] {
     set net [lindex $item 0]
     if {$net ni {vss bl rbl}} {lappend span(2,$net) [lindex $item 1]}
@@ -394,7 +392,7 @@ foreach {net x} $climbs {
     lappend track_points($track_y(2,$net),$net) $x
 }
 
-# cell array above the head channel
+# cell array above the bitline channel
 set array_y0 [expr {$head_vss_top + 2.4}]
 set rows 19
 set array_top [expr {$array_y0 + ($rows - 1) * $row_pitch + 1.0}]
