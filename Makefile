@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
 .PHONY: all rtl cores layout layout-image read test clean
 
-all: rtl cores
+all: rtl cores layout
 
 rtl: build/rtl/wilrom_seq.vvp
 
