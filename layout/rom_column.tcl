@@ -194,13 +194,14 @@ set x_ref_source [expr {$ref_x + $ref_l / 2.0 + 0.145}]
 set margin_x [expr {$x_rbl + $margin_l / 2.0 + 0.145}]
 set x_margin_source [expr {$margin_x + $margin_l / 2.0 + 0.145}]
 set tap_left [expr {$x_left - 0.6}]
-set tap_right [expr {$x_margin_source + 1.0}]
+set x_margin_line [expr {abs($x_margin_source - $x_ref_source) < 0.6 ? $x_ref_source : $x_margin_source}]
+set tap_right [expr {max($x_ref_source, $x_margin_source) + 1.0}]
 
 # Vertical wires of one zone never share an x. Zone 1 is the bottom row and its channel, zone 2 the
 # comparator row, its channel and the drops from the bitline row, zone 3 the bitline channel and the array.
 set reserved(1) {}
 set reserved(2) {}
-set reserved(3) [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_source $tap_right]
+set reserved(3) [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_line $tap_right]
 
 proc clear_x {x points zones} {
     global reserved
@@ -229,15 +230,15 @@ proc arrange {devices x zones} {
     reserve $tap_x $zones
     set stubs [list [list vss $tap_x -2.0 tap]]
     set placed {}
+    set fills {}
     set x [expr {$tap_x + 0.5}]
     set previous ""
     foreach {name model w l drain gate source body} $devices {
         lassign [terminals $model $w $l] a yc pad gate_x tie_x
         lassign [extent $model $l $a $gate_x] left right
         set pfet [string match pfet* $model]
-        if {$previous eq ""} {
-            set gap 0.0
-        } elseif {$pfet && [lindex $previous 0] eq $model && [lindex $previous 1] eq $body && $body eq "vdda"} {
+        set abut [expr {$pfet && $previous eq [list $model $body $pfet $w] && $body eq "vdda"}]
+        if {$previous eq "" || $abut} {
             set gap 0.0
         } elseif {$pfet && [lindex $previous 2]} {
             set gap 1.3
@@ -249,18 +250,26 @@ proc arrange {devices x zones} {
         set points [list [expr {-$a}] $a $gate_x]
         if {$pfet} {lappend points $tie_x}
         set cx [clear_x [expr {$x + $gap + $left}] $points $zones]
+        if {$abut && $cx - $left > $x} {lappend fills [list $model $w $x [expr {$cx - $left}]]}
         lappend placed [list $model $w $l $cx $pad $gate_x]
         lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
             [list $source [expr {$cx - $a}] $yc sd]
         if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
         foreach point $points {reserve [expr {$cx + $point}] $zones}
         set x [expr {$cx + $right}]
-        set previous [list $model $body $pfet]
+        set previous [list $model $body $pfet $w]
     }
-    return [list $placed $stubs $x]
+    return [list $placed $stubs $x $fills]
 }
 
-proc draw_row {placed y x_start x_end} {
+# a shifted pfet keeps its well joined to the one before
+proc draw_row {placed fills y x_start x_end} {
+    foreach fill $fills {
+        lassign $fill model w x1 x2
+        set half [expr {$w / 2.0 + 0.92}]
+        rect nwell $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        if {$model eq "pfet_01v8_hvt"} {rect hvtp $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+    }
     foreach device $placed {
         lassign $device model w l cx pad gate_x
         place $model $w $l $cx $y
@@ -308,9 +317,9 @@ proc assign_tracks {channel spans bottom} {
     return [expr {$track_pitch * $shared}]
 }
 
-lassign [arrange $head_devices $x_left {2 3}] head_placed head_stubs head_end
-lassign [arrange $sense_devices $x_left 2] sense_placed sense_stubs sense_end
-lassign [arrange $devices $x_left 1] low_placed low_stubs low_end
+lassign [arrange $head_devices $x_left {2 3}] head_placed head_stubs head_end head_fills
+lassign [arrange $sense_devices $x_left 2] sense_placed sense_stubs sense_end sense_fills
+lassign [arrange $devices $x_left 1] low_placed low_stubs low_end low_fills
 set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] 0 {1 2 3}]
 reserve $x_riser {1 2 3}
 
@@ -368,9 +377,9 @@ lassign $head_tracks head_vss_low rbl_y head_vss_mid bl_y head_vss_top
 set track_y(3,bl) $bl_y
 set track_y(3,rbl) $rbl_y
 
-draw_row $low_placed 0 $x_left $low_end
-draw_row $sense_placed $sense_y $x_left $sense_end
-draw_row $head_placed $head_y $x_left $head_end
+draw_row $low_placed $low_fills 0 $x_left $low_end
+draw_row $sense_placed $sense_fills $sense_y $x_left $sense_end
+draw_row $head_placed $head_fills $head_y $x_left $head_end
 foreach item $low_stubs {
     lassign $item net sx sy kind
     stub $net $sx $sy $kind $track_y(1,$net)
@@ -410,7 +419,8 @@ for {set row 0} {$row < $rows} {incr row} {
         set dy [expr {$y + $margin_yc}]
         via $x_rbl $dy y
         shield_piece $x_shield $dy $margin_w
-        via $x_margin_source $dy
+        rect metal1 $x_margin_source [expr {$dy - 0.13}] $x_margin_line [expr {$dy + 0.13}]
+        via $x_margin_line $dy
         continue
     }
     place nfet_01v8 $cell_w $cell_l 0 $y
@@ -450,7 +460,7 @@ foreach {line_x net top} [list \
         $x_outer_left vss $array_top $x_bl bl $array_top $x_shield vss $array_top \
         $x_rbl rbl $array_top $x_outer_right vss $array_top \
         $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
-        $x_margin_source vss [expr {$array_y0 + $row_pitch + 0.3}]] {
+        $x_margin_line vss [expr {$array_y0 + $row_pitch + 0.3}]] {
     set ty [expr {$net eq "vss" ? $head_vss_top : $track_y(3,$net)}]
     rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
