@@ -111,38 +111,38 @@ set head_devices {
     prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
 }
 
-# the comparator, latch pair in common centroid
+# the comparator, latch pair in common centroid, and the converter's input stage beside its slave outputs
 set sense_devices {
+    mtrack    nfet_01v8 1 0.5   sa_mpair clkb sa_mtail vss
+    mhold     nfet_01v8 1 0.5   sa_mlatch clki sa_mtail vss
+    mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
+    mtail     nfet_01v8 1 4     sa_mtail1 vbn vss vss
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxp_b     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
-    mtail     nfet_01v8 1 4     sa_mtail1 vbn vss vss
-    mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
-    mtrack    nfet_01v8 1 0.5   sa_mpair clkb sa_mtail vss
-    mhold     nfet_01v8 1 0.5   sa_mlatch clki sa_mtail vss
     mloadp    pfet_01v8 1 6     sa_mp vbp vdda sa_mp
     mloadn    pfet_01v8 1 6     sa_mn vbp vdda sa_mn
-    stail     nfet_01v8 1 4     sa_stail1 vbn vss vss
-    scut      nfet_01v8 1 0.5   sa_stail en sa_stail1 vss
-    strack    nfet_01v8 1 0.5   sa_spair clki sa_stail vss
-    shold     nfet_01v8 1 0.5   sa_slatch clkb sa_stail vss
     sinp      nfet_01v8 1 0.5   qn sa_mp sa_spair vss
     sinn      nfet_01v8 1 0.5   qp sa_mn sa_spair vss
     sxp       nfet_01v8 1 0.5   qn qp sa_slatch vss
     sxn       nfet_01v8 1 0.5   qp qn sa_slatch vss
     sloadp    pfet_01v8 1 6     qp vbp vdda qp
     sloadn    pfet_01v8 1 6     qn vbp vdda qn
-}
-
-# converter, clock gating and precharge ramp, in the bottom row
-set devices {
-    cv_tail   nfet_01v8 0.42 0.15 cv_tail clkb cv_foot vss
-    cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
     cv_dummy_p nfet_01v8 0.42 0.7 clkb qp clkb vss
     cv_in_p   nfet_01v8 0.42 0.7  cv_drain_p qp cv_tail vss
     cv_in_n   nfet_01v8 0.42 0.7  cv_drain_n qn cv_tail vss
     cv_dummy_n nfet_01v8 0.42 0.7 clkb qn clkb vss
+    cv_tail   nfet_01v8 0.42 0.15 cv_tail clkb cv_foot vss
+    cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
+    shold     nfet_01v8 1 0.5   sa_slatch clkb sa_stail vss
+    strack    nfet_01v8 1 0.5   sa_spair clki sa_stail vss
+    scut      nfet_01v8 1 0.5   sa_stail en sa_stail1 vss
+    stail     nfet_01v8 1 4     sa_stail1 vbn vss vss
+}
+
+# rest of the converter, clock gating and precharge ramp, in the bottom row
+set devices {
     cv_cross_np nfet_01v8 0.84 0.5 cv_latch_p cv_latch_n cv_drain_p vss
     cv_cross_nn nfet_01v8 0.84 0.5 cv_latch_n cv_latch_p cv_drain_n vss
     cv_set_nh nfet_01v8 0.42 0.15 cv_held cv_held_n cv_set_mid vss
@@ -171,14 +171,14 @@ set devices {
     enbn      nfet_01v8 0.42 1  enb en vss vss
     rampreset nfet_01v8 0.42 0.15 ramp clkb vss vss
     pchdn     nfet_01v8 0.42 0.5  pchb ramp vss vss
+    ramp0     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
+    ramp1     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
+    rampon    pfet_01v8 0.42 1  rampsrc clkb vdda vdda
+    pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
     clkbp     pfet_01v8 0.42 1  clkb clk vdda vdda
     clkbpen   pfet_01v8 0.42 1  clkb en vdda vdda
     clkip     pfet_01v8 0.42 1  clki clkb vdda vdda
     enbp      pfet_01v8 0.42 1  enb en vdda vdda
-    rampon    pfet_01v8 0.42 1  rampsrc clkb vdda vdda
-    ramp0     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    ramp1     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
 }
 
 # array columns: outer ground, bitline over the cell drains, shield, reference bitline over the reference drains, outer ground
@@ -289,32 +289,41 @@ proc stub {net sx sy kind ty} {
         sd {via $sx $sy y}
         default {via $sx $sy}
     }
-    rect metal2 [expr {$sx - 0.13}] [expr {min($sy, $ty) - 0.16}] [expr {$sx + 0.13}] [expr {max($sy, $ty) + 0.16}]
+    rect metal2 [expr {$sx - 0.07}] [expr {min($sy, $ty) - 0.16}] [expr {$sx + 0.07}] [expr {max($sy, $ty) + 0.16}]
     via $sx $ty
     lappend track_points($ty,$net) $sx
 }
 
-# nets that do not overlap share a track, ground runs along the bottom; returns the channel's height
+# Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
+# converter and precharge ramp go first, nearest the rows, because their short stubs keep the slow nodes light.
 proc assign_tracks {channel spans bottom} {
     global track_y track_pitch
-    set order {}
+    set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
+    set first {}
+    set later {}
     foreach {net points} $spans {
-        lappend order [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+        set item [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
+        if {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    set row_ends {}
-    foreach item [lsort -real -index 1 $order] {
+    set slots {}
+    foreach item [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] {
         lassign $item net low high
         set index 0
-        while {$index < [llength $row_ends] && [lindex $row_ends $index] + 0.8 > $low} {incr index}
-        if {$index == [llength $row_ends]} {lappend row_ends $high} else {lset row_ends $index $high}
-        set slot($net) $index
+        foreach taken $slots {
+            set free 1
+            foreach span $taken {
+                lassign $span used_low used_high
+                if {$low < $used_high + 0.8 && $high + 0.8 > $used_low} {set free 0}
+            }
+            if {$free} break
+            incr index
+        }
+        if {$index == [llength $slots]} {lappend slots {}}
+        lset slots $index [concat [lindex $slots $index] [list [list $low $high]]]
+        set track_y($channel,$net) [expr {$bottom + $track_pitch * ($index + 1)}]
     }
-    set shared [llength $row_ends]
     set track_y($channel,vss) $bottom
-    foreach net [array names slot] {
-        set track_y($channel,$net) [expr {$bottom + $track_pitch * ($shared - $slot($net))}]
-    }
-    return [expr {$track_pitch * $shared}]
+    return [expr {$track_pitch * [llength $slots]}]
 }
 
 lassign [arrange $head_devices $x_left {2 3}] head_placed head_stubs head_end head_fills
@@ -394,7 +403,7 @@ foreach item $head_stubs {
     stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
 }
 foreach {net x} $climbs {
-    rect metal2 [expr {$x - 0.13}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.13}] [expr {$track_y(2,$net) + 0.16}]
+    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$net) + 0.16}]
     via $x $track_y(1,$net)
     via $x $track_y(2,$net)
     lappend track_points($track_y(1,$net),$net) $x
@@ -480,9 +489,10 @@ foreach ty [list $track_y(1,vss) $track_y(2,vss) $head_vss_low $head_vss_mid $he
 # tracks and port pins
 foreach net $ports {lappend track_points($track_y($pin_channel($net),$net),$net) [expr {$x_end + 1.0}]}
 foreach key [array names track_points] {
-    set ty [lindex [split $key ,] 0]
+    lassign [split $key ,] ty net
     set points [lsort -real $track_points($key)]
-    rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - 0.13}] [expr {[lindex $points end] + 0.3}] [expr {$ty + 0.13}]
+    set half [expr {$net in {vss vdda} ? 0.13 : 0.07}]
+    rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - $half}] [expr {[lindex $points end] + 0.3}] [expr {$ty + $half}]
 }
 foreach net $ports {
     set ty $track_y($pin_channel($net),$net)
