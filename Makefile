@@ -17,9 +17,10 @@ cores: $(CORES)
 build/%/rom_core.spice: tests/cases/%.hex tools/write_core.py tools/pattern.py
 	$(PYTHON) tools/write_core.py $< $@
 
-# the margin read's bench netlist: word 1, bit 0 of the unique pattern drawn at half width
+# the margin read's bench netlist: word 1, bit 0 of the unique pattern drawn at half width, and word 13, bit 12
+# at 0.6 um, which carries about 0.65 of a cell's current and must read 1 unless the margin row is on
 build/margin/rom_core.spice: tests/cases/unique.hex tools/write_core.py tools/pattern.py
-	$(PYTHON) tools/write_core.py $< $@ --weak 1 0
+	$(PYTHON) tools/write_core.py $< $@ --weak 1 0 0.5 --weak 13 12 0.6
 
 read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt

@@ -1,4 +1,4 @@
-wilrom margin read with TEST high, word 1 bit 0 drawn at half width
+wilrom margin read with TEST high, word 1 bit 0 drawn at half width and word 13 bit 12 at 0.6 um
 .include $ROOT/build/margin/rom_core.spice
 .include $ROOT/benches/whole_circuit.inc
 .param vdd=1.8 vddd=1.8 en_at=0.97u en_off=23.5u en_at2=100u en_off2=101u test_level=1

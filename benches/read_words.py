@@ -2,7 +2,8 @@
 
 For a read it prints bit_errors, and first_word_us and last_word_us (from EN rising to the word on DATA with
 VALID high) where those words came out. With --wakes it scores word 0 of every wake in the trace, and with
---weak the margin read of a pattern whose one programmed cell is drawn at half width.
+--weak the margin read of a pattern whose named programmed cells are drawn narrow: weak_flagged is 1 only when
+every one of them reads 0, and nominal_errors counts the other bits that are wrong.
 """
 
 import argparse
@@ -136,7 +137,8 @@ def main(argv=None):
     parser.add_argument("pattern")
     parser.add_argument("--vcd", default=None, help="default: wilrom_seq.vcd in $SIGNOFF_DIR")
     parser.add_argument("--wakes", type=int, default=1, help="wakes expected in the trace")
-    parser.add_argument("--weak", nargs=2, type=int, metavar=("ROW", "COLUMN"), help="the cell drawn at half width")
+    parser.add_argument("--weak", nargs=2, type=int, action="append", metavar=("ROW", "COLUMN"),
+                        help="a cell drawn narrow, which the margin read must flag; may be given for several cells")
     options = parser.parse_args(argv)
     vcd = Path(options.vcd or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wilrom_seq.vcd")
     try:
@@ -170,19 +172,22 @@ def main(argv=None):
 
     en_rise, words = wakes[0]
     if options.weak:
-        row, column = options.weak
+        weak = {tuple(cell) for cell in options.weak}
+        outside = [cell for cell in sorted(weak) if cell[0] not in range(WORDS) or cell[1] not in range(BITS)]
+        if outside:
+            print(f"read_words: --weak {outside[0][0]} {outside[0][1]} is outside the array", file=sys.stderr)
+            return 1
         found = {address: data for _, address, data in words[:WORDS]}
-        errors, flagged = 0, 0
+        errors, flagged = 0, set()
         for address in range(WORDS):
             data = found.get(address)
             if data is None:
                 errors += BITS
                 continue
-            cells = [other for other in range(BITS) if (address, other) != (row, column)]
+            cells = [column for column in range(BITS) if (address, column) not in weak]
             errors += wrong_bits(data, pattern[address], cells)
-            if address == row:
-                flagged = int(data[column] == 0)
-        print(f"weak_flagged = {flagged}")
+            flagged |= {(address, column) for column in range(BITS) if (address, column) in weak and data[column] == 0}
+        print(f"weak_flagged = {int(flagged == weak)}")
         print(f"nominal_errors = {errors}")
         return 0
 

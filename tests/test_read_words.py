@@ -131,6 +131,54 @@ def test_margin_read_that_passes_the_weak_cell_is_not_flagged(tmp_path, capsys):
     assert figures(capsys)["weak_flagged"] == 0
 
 
+def margin(tmp_path, words, *cells):
+    vcd = tmp_path / "wilrom_seq.vcd"
+    vcd.write_text(trace([970], [words]))
+    pattern = tmp_path / "ones.hex"
+    pattern.write_text("FFFF\n" * 16)
+    options = [item for row, column in cells for item in ("--weak", str(row), str(column))]
+    return read_words.main([str(pattern), "--vcd", str(vcd), *options])
+
+
+def test_margin_flags_two_weak_cells(tmp_path, capsys):
+    words = [0xFFFF] * 16
+    words[1] = 0xFFFE
+    words[13] = 0xEFFF
+    assert margin(tmp_path, words, (1, 0), (13, 12)) == 0
+    assert figures(capsys) == {"weak_flagged": 1, "nominal_errors": 0}
+
+
+@pytest.mark.parametrize("cells", [((1, 0), (13, 12)), ((13, 12), (1, 0))])
+@pytest.mark.parametrize("passed", [(1, 0), (13, 12)])
+def test_margin_read_that_passes_either_weak_cell_is_not_flagged(tmp_path, capsys, cells, passed):
+    words = [0xFFFF] * 16
+    for row, column in cells:
+        if (row, column) != passed:
+            words[row] &= ~(1 << column)
+    assert margin(tmp_path, words, *cells) == 0
+    assert figures(capsys) == {"weak_flagged": 0, "nominal_errors": 0}
+
+
+def test_margin_counts_every_other_wrong_bit(tmp_path, capsys):
+    words = [0xFFFF] * 16
+    words[1] = 0xFFFE & ~(1 << 12)
+    words[13] = 0xEFFF & ~1
+    words[7] = 0x7FFF
+    assert margin(tmp_path, words, (1, 0), (13, 12)) == 0
+    assert figures(capsys) == {"weak_flagged": 1, "nominal_errors": 3}
+
+
+def test_margin_counts_a_missing_word_whole(tmp_path, capsys):
+    words = [0xFFFF] * 13
+    words[1] = 0xFFFE
+    assert margin(tmp_path, words, (1, 0), (13, 12)) == 0
+    assert figures(capsys) == {"weak_flagged": 0, "nominal_errors": 48}
+
+
+def test_margin_refuses_a_cell_outside_the_array(tmp_path):
+    assert margin(tmp_path, [0xFFFF] * 16, (1, 0), (16, 3)) == 1
+
+
 def test_missing_trace_fails(tmp_path):
     assert read_words.main([str(CHECKERBOARD), "--vcd", str(tmp_path / "absent.vcd")]) == 1
 

@@ -56,7 +56,39 @@ def test_weak_cell_replaces_its_tie(tmp_path):
     assert write_core.main([str(pattern), str(output), "--weak", "2", "7"]) == 0
     netlist = output.read_text()
     assert column_sources(netlist, 7)[2] != "vss"
-    assert "xweak bl7 wl2 vss vss" in netlist
+    assert "xweak_r2_c7 bl7 wl2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 " in netlist
+
+
+def test_several_weak_cells_keep_their_widths(tmp_path):
+    output = tmp_path / "core.spice"
+    arguments = ["--weak", "1", "0", "0.5", "--weak", "13", "12", "0.6"]
+    assert write_core.main([str(CASES / "unique.hex"), str(output), *arguments]) == 0
+    netlist = output.read_text()
+    assert column_sources(netlist, 0)[1] != "vss"
+    assert column_sources(netlist, 12)[13] != "vss"
+    assert column_sources(netlist, 12)[10] == "vss"
+    devices = [line for line in netlist.splitlines() if line.startswith("xweak")]
+    assert len(devices) == 2
+    assert "xweak_r1_c0 bl0 wl1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58" in devices
+    assert "xweak_r13_c12 bl12 wl13 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=6 ad=0.174 as=0.174 pd=1.78 ps=1.78" in devices
+
+
+@pytest.mark.parametrize("weak", [["2", "7", "1.2"], ["2", "7", "0.3"], ["2", "7", "wide"], ["2"], ["2", "7", "0.5", "1"],
+                                  ["2", "x"]])
+def test_malformed_weak_cell_is_refused(tmp_path, capsys, weak):
+    pattern = write(tmp_path, "FFFF\n" * 16)
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(pattern), str(output), "--weak", *weak]) == 1
+    assert "--weak" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_weak_cell_given_twice_is_refused(tmp_path, capsys):
+    pattern = write(tmp_path, "FFFF\n" * 16)
+    output = tmp_path / "core.spice"
+    assert write_core.main([str(pattern), str(output), "--weak", "2", "7", "--weak", "2", "7", "0.6"]) == 1
+    assert "twice" in capsys.readouterr().err
+    assert not output.exists()
 
 
 def test_weak_cell_must_be_programmed(tmp_path, capsys):

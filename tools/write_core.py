@@ -9,16 +9,26 @@ from pattern import BITS, WORDS, PatternError, bit, read_pattern  # noqa: E402
 
 ROWS = range(WORDS)
 COLUMNS = range(BITS)
-WEAK_CELL = "sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+CELL_WIDTH = 1.0
+CELL_LENGTH = 6
+HALF_WIDTH = 0.5
+
+
+def weak_cell(width):
+    """A programmed cell drawn narrower than the cell, as a device line without its name and nets."""
+    return (f"sky130_fd_pr__nfet_01v8 w={width:g} l={CELL_LENGTH} ad={0.29 * width:.4g} as={0.29 * width:.4g} "
+            f"pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}")
 
 
 def source_net(words, row, column, weak):
-    if bit(words[row], column) and (row, column) != weak:
+    if bit(words[row], column) and (row, column) not in weak:
         return "vss"
     return f"open_r{row}_c{column}"
 
 
 def core_netlist(words, weak=None):
+    """weak maps (row, column) of programmed cells to the width they are drawn at instead of the cell's."""
+    weak = dict(weak or {})
     rows = " ".join(f"sel{row}" for row in ROWS)
     outputs = " ".join(f"dout{column}" for column in COLUMNS)
     wordlines = " ".join(f"wl{row}" for row in ROWS)
@@ -37,31 +47,59 @@ def core_netlist(words, weak=None):
     for column in COLUMNS:
         sources = " ".join(source_net(words, row, column, weak) for row in ROWS)
         lines.append(f"xcol{column} bl{column} rbl{column} {wordlines} mwl {sources} clk en ibias vbp vbd dout{column} vdda vss rom_column")
-    if weak:
-        row, column = weak
-        lines.append(f"xweak bl{column} wl{row} vss vss {WEAK_CELL}")
+    for (row, column), width in sorted(weak.items()):
+        lines.append(f"xweak_r{row}_c{column} bl{column} wl{row} vss vss {weak_cell(width)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def parse_weak(entry):
+    """((row, column), width) of one --weak ROW COLUMN [WIDTH]."""
+    if len(entry) not in (2, 3):
+        raise ValueError("takes ROW COLUMN and an optional WIDTH")
+    try:
+        row, column = int(entry[0]), int(entry[1])
+    except ValueError:
+        raise ValueError("ROW and COLUMN are whole numbers") from None
+    width = HALF_WIDTH * CELL_WIDTH
+    if len(entry) == 3:
+        try:
+            width = float(entry[2])
+        except ValueError:
+            raise ValueError(f"WIDTH {entry[2]} is not a number") from None
+        if not 0.42 <= width < CELL_WIDTH:
+            raise ValueError(f"WIDTH {entry[2]} is outside 0.42 um, the least nfet width, to {CELL_WIDTH:g} um")
+    return (row, column), width
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pattern", help="pattern file, 16 words of four hexadecimal digits")
     parser.add_argument("output", help="netlist to write")
-    parser.add_argument("--weak", nargs=2, type=int, metavar=("ROW", "COLUMN"),
-                        help="draw this programmed cell at half width, for the margin read")
+    parser.add_argument("--weak", nargs="+", action="append", default=[], metavar="ROW COLUMN [WIDTH]",
+                        help="draw this programmed cell narrower, for the margin read: at WIDTH um, the cell being "
+                             f"{CELL_WIDTH:g} um wide, or at half width without WIDTH; may be given for several cells")
     options = parser.parse_args(argv)
     try:
         words = read_pattern(options.pattern)
     except PatternError as error:
         print(f"write_core: {error}", file=sys.stderr)
         return 1
-    weak = tuple(options.weak) if options.weak else None
-    if weak:
-        row, column = weak
+    weak = {}
+    for entry in options.weak:
+        try:
+            cell, width = parse_weak(entry)
+        except ValueError as error:
+            print(f"write_core: --weak {' '.join(entry)}: {error}", file=sys.stderr)
+            return 1
+        row, column = cell
         if row not in ROWS or column not in COLUMNS or not bit(words[row], column):
             print(f"write_core: --weak {row} {column} is not a programmed cell of {options.pattern}", file=sys.stderr)
             return 1
+        if cell in weak:
+            print(f"write_core: --weak {row} {column} is given twice", file=sys.stderr)
+            return 1
+        weak[cell] = width
     output = Path(options.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(core_netlist(words, weak))
