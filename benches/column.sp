@@ -130,8 +130,8 @@ xbufzero doutzero 0 0 vddd vddd doutzero_pad sky130_fd_sc_hd__buf_1
 
 * the other fourteen columns. Their comparators load vbn and vbp, clocked as the columns clock theirs; each row
 * carries seven programmed and seven open cells and fourteen reference devices, the margin row fourteen margin
-* devices, and vbd fourteen pairs of ramp gates. The device sizes follow cells/rom_column.spice. Against sixteen
-* whole columns at tt these loads give the same differentials within 1 mV in every row.
+* devices, and vbd fourteen pairs of ramp gates. Their sizes must follow cells/rom_column.spice. With sixteen whole
+* columns in their place the differentials at tt moved by less than 1 mV in every row, at a quarter of the run time.
 xloadclkb clk 0 0 vdda vdda loadclkb sky130_fd_sc_hd__inv_1
 xloadclki loadclkb 0 0 vdda vdda loadclki sky130_fd_sc_hd__inv_1
 vloadhigh loadhigh 0 {vdd-0.05}
@@ -150,56 +150,56 @@ xloadsense10 loadlow loadhigh loadclki loadclkb ibias vbp en loadqp10 loadqn10 v
 xloadsense11 loadhigh loadlow loadclki loadclkb ibias vbp en loadqp11 loadqn11 vdda 0 sense_comparator
 xloadsense12 loadlow loadhigh loadclki loadclkb ibias vbp en loadqp12 loadqn12 vdda 0 sense_comparator
 xloadsense13 loadhigh loadlow loadclki loadclkb ibias vbp en loadqp13 loadqn13 vdda 0 sense_comparator
-xloadcell0 vdda wl0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen0 vdda wl0 loadopen0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref0 vdda wl0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell1 vdda wl1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen1 vdda wl1 loadopen1 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref1 vdda wl1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell2 vdda wl2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen2 vdda wl2 loadopen2 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref2 vdda wl2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell3 vdda wl3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen3 vdda wl3 loadopen3 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref3 vdda wl3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell4 vdda wl4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen4 vdda wl4 loadopen4 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref4 vdda wl4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell5 vdda wl5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen5 vdda wl5 loadopen5 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref5 vdda wl5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell6 vdda wl6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen6 vdda wl6 loadopen6 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref6 vdda wl6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell7 vdda wl7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen7 vdda wl7 loadopen7 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref7 vdda wl7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell8 vdda wl8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen8 vdda wl8 loadopen8 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref8 vdda wl8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell9 vdda wl9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen9 vdda wl9 loadopen9 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref9 vdda wl9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell10 vdda wl10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen10 vdda wl10 loadopen10 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref10 vdda wl10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell11 vdda wl11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen11 vdda wl11 loadopen11 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref11 vdda wl11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell12 vdda wl12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen12 vdda wl12 loadopen12 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref12 vdda wl12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell13 vdda wl13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen13 vdda wl13 loadopen13 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref13 vdda wl13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell14 vdda wl14 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen14 vdda wl14 loadopen14 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref14 vdda wl14 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadcell15 vdda wl15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadopen15 vdda wl15 loadopen15 0 sky130_fd_pr__nfet_01v8 w=1 l=6 m=7
-xloadref15 vdda wl15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 m=14
-xloadmargin vdda mwl 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=20 m=14
-xloadramp vdda vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 m=28
+xloadcell0 vdda wl0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen0 vdda wl0 loadopen0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref0 vdda wl0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell1 vdda wl1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen1 vdda wl1 loadopen1 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref1 vdda wl1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell2 vdda wl2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen2 vdda wl2 loadopen2 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref2 vdda wl2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell3 vdda wl3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen3 vdda wl3 loadopen3 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref3 vdda wl3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell4 vdda wl4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen4 vdda wl4 loadopen4 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref4 vdda wl4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell5 vdda wl5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen5 vdda wl5 loadopen5 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref5 vdda wl5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell6 vdda wl6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen6 vdda wl6 loadopen6 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref6 vdda wl6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell7 vdda wl7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen7 vdda wl7 loadopen7 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref7 vdda wl7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell8 vdda wl8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen8 vdda wl8 loadopen8 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref8 vdda wl8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell9 vdda wl9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen9 vdda wl9 loadopen9 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref9 vdda wl9 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell10 vdda wl10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen10 vdda wl10 loadopen10 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref10 vdda wl10 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell11 vdda wl11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen11 vdda wl11 loadopen11 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref11 vdda wl11 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell12 vdda wl12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen12 vdda wl12 loadopen12 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref12 vdda wl12 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell13 vdda wl13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen13 vdda wl13 loadopen13 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref13 vdda wl13 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell14 vdda wl14 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen14 vdda wl14 loadopen14 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref14 vdda wl14 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadcell15 vdda wl15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadopen15 vdda wl15 loadopen15 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xloadref15 vdda wl15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14
+xloadmargin vdda mwl 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=20 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 m=14
+xloadramp vdda vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=28
 
 .control
 set num_threads=1
