@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores layout layout-image read test clean
+.PHONY: all rtl cores layout layout-image read test crossings margin-mismatch clean
 
 all: rtl cores layout
 
@@ -42,6 +42,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# records made outside CI
+CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
+
+crossings: all
+	signoff sim signoff/records/crossings.toml swing_loop wordline_loop offset column --corner $(CROSSINGS) --samples 1 -j 4 --out build/signoff/crossings
+
+margin-mismatch: all
+	signoff sim signoff/records/margin_mismatch.toml margin_column --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/margin_mismatch
 
 clean:
 	rm -rf build spec

@@ -1,8 +1,8 @@
 # reference slice, sizes in um
 set ref_w 1
-set ref_l 12
-set margin_w 1
-set margin_l 24
+set ref_l 13.2
+set margin_w 0.74
+set margin_l 20
 
 set cell_w 1
 set cell_l 6
