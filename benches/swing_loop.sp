@@ -1,5 +1,5 @@
-wilrom swing controller loop gain, loop broken at the replica output by voltage and current injection
-.param vdd=1.8
+wilrom swing controller loop gain with BOOST low and high, loop broken at the replica output by voltage and current injection
+.param vdd=1.8 boost_level=0
 
 * supply and master bias
 vdda_source vdda_in 0 {vdd}
@@ -7,12 +7,14 @@ rvdda vdda_in vdda 1
 ibias_source 0 ibias 50n
 rbias_shunt ibias 0 100meg
 cbias_shunt ibias 0 2p
-ven en 0 {vdd}
-vboost boost 0 0
+ven_source en_drive 0 {vdd}
+ren en_drive en 1k
+vboost_source boost_drive 0 {boost_level * vdd}
+rboost boost_drive boost 1k
 
 * controller and its load, the loads of 16 comparators
 xbias ibias isw irep vbd en vdda 0 bias
-xswing ibias isw en 0 vbp vrep vfb vdda 0 swing_ctrl
+xswing ibias isw en boost vbp vrep vfb vdda 0 swing_ctrl
 cwirevbp vbp 0 30f
 vclk clk_in 0 0
 vclkb clkb_in 0 {vdd}
@@ -42,19 +44,34 @@ iinject 0 join dc 0 ac 0
 
 .control
 set num_threads=1
-ac dec 20 100 100meg
-let voltage_ratio = -v(vrep) / v(vfb)
-alter vinject ac = 0
-alter iinject ac = 1
-ac dec 20 100 100meg
-let current_ratio = i(vinject) / i(vsense)
-let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
-let gain_db = db(loop_gain)
-let phase_deg = 180 / pi * cph(loop_gain)
-meas ac dc_gain_db find gain_db at=100
-meas ac crossover_hz when gain_db=0
-meas ac phase_at_crossover find phase_deg when gain_db=0
-let phase_margin_deg = 180 + phase_at_crossover
-print phase_margin_deg
+
+* boost low, then high
+let state = 0
+while state lt 2
+  if state gt 0
+    alterparam boost_level = 1
+    reset
+  end
+  alter vinject ac = 1
+  alter iinject ac = 0
+  ac dec 20 100 100meg
+  set voltage_plot = $curplot
+  let voltage_ratio = -v(vrep) / v(vfb)
+  alter vinject ac = 0
+  alter iinject ac = 1
+  ac dec 20 100 100meg
+  let current_ratio = i(vinject) / i(vsense)
+  let loop_gain = ({$voltage_plot}.voltage_ratio * current_ratio - 1) / ({$voltage_plot}.voltage_ratio + current_ratio + 2)
+  let gain_db = db(loop_gain)
+  let phase_deg = 180 / pi * cph(loop_gain)
+  meas ac dc_gain_db find gain_db at=100
+  meas ac crossover_hz when gain_db=0 fall=last
+  meas ac phase_at_crossover find phase_deg when gain_db=0 fall=last
+  let phase_margin_deg = 180 + phase_at_crossover
+  echo "boost = $&state"
+  echo "crossover_hz = $&crossover_hz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+  let state = state + 1
+end
 .endc
 .end
