@@ -2,7 +2,7 @@ PYTHON ?= python3
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores read test clean
+.PHONY: all rtl cores read wordline_mismatch test clean
 
 all: rtl cores
 
@@ -24,6 +24,12 @@ build/margin/rom_core.spice: tests/cases/unique.hex tools/write_core.py tools/pa
 read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
 	grep -h "word" build/signoff/wilrom.sim.read_checkerboard/spec/read_checkerboard/tt/post.log
+
+# 30 fixed-seed mismatch samples of the wordline level at tt, the row wordline_level_sigma
+wordline_mismatch:
+	mkdir -p build
+	signoff sim signoff/wilrom.toml wordline_level --corner tt --samples 30 --out build/signoff/wordline_mismatch > build/wordline_mismatch.txt; \
+	status=$$?; cat build/wordline_mismatch.txt; exit $$status
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
