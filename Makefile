@@ -28,7 +28,7 @@ read: all
 # 30 fixed-seed mismatch samples of the wordline level at tt, the row wordline_level_sigma
 wordline_mismatch:
 	mkdir -p build
-	signoff sim signoff/wilrom.toml wordline_level --corner tt --samples 30 --out build/signoff/wordline_mismatch > build/wordline_mismatch.txt; \
+	signoff sim signoff/wilrom.toml wordline_level --corner tt --samples 30 -j 2 --out build/signoff/wordline_mismatch > build/wordline_mismatch.txt; \
 	status=$$?; cat build/wordline_mismatch.txt; exit $$status
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

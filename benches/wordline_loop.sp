@@ -171,13 +171,20 @@ while state lt 21
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
   meas ac dc_gain_db find gain_db at=1k
-  meas ac crossover_hz when gain_db=0 fall=last
-  meas ac phase_at_crossover find phase_deg when gain_db=0 fall=last
-  let phase_margin_deg = 180 + phase_at_crossover
   let load_na = load * 1e9
   echo "selected_rows = $&rows"
   echo "load_na = $&load_na"
-  echo "phase_margin_deg = $&phase_margin_deg"
+
+  * a loop gain under 0 dB at every frequency has no crossover and no phase margin to print
+  let peak_gain_db = vecmax(gain_db)
+  if peak_gain_db lt 0
+    echo "peak_gain_db = $&peak_gain_db"
+  else
+    meas ac crossover_hz when gain_db=0 fall=last
+    meas ac phase_at_crossover find phase_deg when gain_db=0 fall=last
+    let phase_margin_deg = 180 + phase_at_crossover
+    echo "phase_margin_deg = $&phase_margin_deg"
+  end
   let state = state + 1
 end
 .endc
