@@ -65,10 +65,9 @@ xbiascasc sense irep bias_mid vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1
 xsense sense sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ takes only the drive current above xbias, about 8 na at rest
 
 * push mirror
-* a fresh row's reference stacks draw about 16 cell currents for 300 ns while their middle nodes
-* discharge. the push copies twice the followers' excess so the rail sags only a few mv meanwhile.
-* with the large followers, four copies left 43 deg of phase margin at tt and three 45 deg at ff_hot,
-* both with a row selected and lightly loaded.
+* the push copies twice the followers' excess onto the rail while a fresh row charges. with the large
+* followers, four copies left 43 deg of phase margin at tt and three 45 deg at ff_hot, both with a row
+* selected and lightly loaded.
 xboost0 vwl push vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboost1 vwl push vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -10,7 +10,7 @@ Swing controller slow to wake
 The first cut parked VBP at vss in sleep. At wake the 64 STSCL loads were in strong inversion and held about
 3 pF of gate capacitance, so the amplifier with 225 nA of boost current moved VBP by only 0.06 V/us and the
 first words were read with VBP still near 0.3 V (column bench at tt). VBP now parks at vdda, where the loads are
-off and their gates are small, and BOOST adds current to the amplifier tail. VBP settles within 1.3 us of EN at tt.
+off and their gates are small, and BOOST adds current to the amplifier tail. VBP settles within 1.3 us of EN at tt (before the boost pair of a later note).
 
 Swing reference pulled by the boost device
 ------------------------------------------
@@ -88,21 +88,40 @@ sense node, whose conductance follows the excess current, and the rail, which ca
 a fresh row charges, the excess current falls from tens of microamps to a few nanoamps and the two poles pass
 each other, so at some point of every row change the phase margin is set by the DC loop gain alone, about
 20 dB with ten copies. The wordline_loop bench at tt gave 42 deg with a row selected and loaded by 15 to 150 nA,
-and in a transient of the same circuit at tt the rail overshot its level by 16 mV before it sagged by 11 mV. The push now copies
-four times the excess, about 12 dB of loop gain. The worst phase margin over the bench's 21 states is then 57 to
-64 deg at the five corners (wordline_loop at each corner, run one corner at a time). The rail settles to within
-1% of its level 198 to 292 ns after a row is selected. With the margin row selected as well it takes 291 to
-402 ns, because the margin row's four-device stacks also kick their middle nodes. Both settle before the
-evaluation half of the cycle begins, 500 ns after the row is selected.
+and in a transient of the same circuit at tt the rail overshot its level by 16 mV before it sagged by 11 mV.
+Four copies gave 57 to 64 deg at the five corners with the small followers of the time. The large followers of
+the note on mismatch below add gate and drain capacitance at both poles, and four copies then left 43 deg at tt
+and three copies 44.7 deg at ff_hot, so the push now has two copies. A state whose loop gain stays under 0 dB at
+every frequency (the margin row at full load at ss_cold, peaking at -5.5 dB) has no crossover, and the bench
+prints its peak gain there in place of a phase margin.
 
-Swing loop bench blind to BOOST
--------------------------------
+Swing loop unstable with BOOST high
+-----------------------------------
 
-The swing_loop bench ties the BOOST port of ``swing_ctrl`` to vss, and its own BOOST source drives a node that
-nothing else uses, so the bench measures the unboosted loop only. With the port driven high in a scratch copy of
-the bench the loop has 12.5 deg of phase margin at tt (swing_loop, ``signoff sim`` at tt), against 82 deg with
-BOOST low. The loop runs boosted for the first microseconds of every wake. This is not mended yet and stands in
-``signoff/pending``.
+The swing_loop bench tied the BOOST port of ``swing_ctrl`` to vss, and its own BOOST source drove a node that
+nothing else used, so only the unboosted loop was measured (82 deg at tt). The 2 uA boost current went into the
+tail of the amplifier's input pair and raised its gm about 25 times, so with BOOST high the crossover moved to
+1.9 MHz, past the replica's pole, and the phase margin was 12.5 deg at tt and 8.9 deg at ff_hot. A replica scaled
+up with the boost left on the main pair made it worse (9 deg at tt). The boost current now feeds a pair of its
+own (w=0.42 l=10, in strong inversion), which adds about 8 times the normal gm for 80 times the current, and the
+replica is eight gates in parallel. The bench drives BOOST through 1 kohm and prints the phase margin with BOOST
+low and high: 57.3 to 64.2 deg boosted and 84 to 85 deg unboosted at the five corners (swing_loop, commit
+3074e59). VBP settles within 2% 1.1 to 2.5 us after EN (a transient of the controller with its loads), and the
+replica swing at the first sense edge is 206 mV at tt and 235 mV at ss_cold (wake bench, commit 3074e59).
+
+Wordline level mismatch
+-----------------------
+
+VWL is the replica cells' voltage plus the replica follower's VGS less the drive followers' VGS, so the
+followers' threshold mismatch moves every cell and reference current on the die together. With w=0.42 l=1
+followers, sigma(VWL) was 10.9 mV (wordline_level bench, 30 fixed-seed samples at tt). Large followers alone gave
+3.0 to 3.25 mV, because the ratio of the feed and bias units sets the drive current and added about 1.7 mV, so
+the followers are w=3 l=7.5 and the IREP units w=2 l=8. Their drain capacitance on the sense node then kept a
+fresh row from settling until 613 ns at tt, which a pfet_01v8_lvt cascode between the bias units and the sense
+node brought back to 158 ns. IREP left floating high in sleep came down at 200 nA on wake, and VWL settled only
+7.6 us after EN at ss_cold, so IREP is now parked at vss in sleep (3.8 us). sigma(VWL) is 2.495 mV against the
+2.5 mV of the row wordline_level_sigma (commit 3074e59). About 1.5 mV of what is left comes from the bias block's
+nfet mirror (master diode against the IREP sink), which a larger mirror in ``bias`` would reduce.
 
 Sleep leakage of the wordline boost
 -----------------------------------
@@ -122,6 +141,60 @@ STSCL latch held a steady decision (offset bench at tt, nominal). With a 1 ns li
 trip at 3.0 mV. Every bench that runs the converter now limits the step to 2 ns, and runs with Gear
 integration, which also removes a 0.1 V numerical ringing of the converter output. The offset bench reads its
 trip point at the slave latch's outputs, which the converter still loads.
+
+Reference bitline over-discharged
+---------------------------------
+
+With two cells in series per row on RBL, a programmed cell's differential fell from 174 mV at row 0 to 117 mV
+at row 15 while an unprogrammed one stayed at 183 to 188 mV (sense bench at tt). Each deselected stack's middle
+node was kicked to about -0.34 V when its wordline fell, so its upper device leaked from RBL and the leakage
+piled up over the read. The cell current also fell about 13% over the read as VWL drifted by 7 to 8 mV. The
+reference is now one device per row with its source on vss (w=1, l=13.2) and one margin device (w=0.74, l=20).
+Current does not scale as 1/L in the kit's models, so l=12 gave 0.55 of a cell at tt and 13.2 centres the ratio
+at 0.49 to 0.53 over the corners. The models stop at l=20.2, so the margin quarter is trimmed by width. The
+column bench then gives a worst differential of 132 mV (ss_cold) to 167 mV (ff_hot) on the schematic, with the
+two polarities within 6.2% of each other in every row (column bench, one corner at a time, commit af09387).
+
+VBN kicked at wake
+------------------
+
+VBN jumps by about 20 mV within 10 ns of EN rising and recovers with a time constant of about 3 us. About 70%
+of the charge comes from the comparator tails, whose drains rest at vss in sleep and rise to about 1 V when the
+enable switch above them closes. The rest comes from ``bias``, ``swing_ctrl`` and the first charge of the
+wordline rail's sink. A w=1 l=2 nfet per column on enb, as a charge dummy, cut the drift over the read from 6.0
+to 3.9 mV at tt but did not move the worst differential (149.7 mV against 148.5 mV), because the last rows are
+read after VBN has settled, so it was left out. A real cure lies in the VBN node itself, a lower impedance or a
+larger capacitance, and is not made yet.
+
+Weak cells for the margin read
+------------------------------
+
+With the reference at 0.59 of a cell the half-width cell already read wrong with TEST low, so the margin rows
+passed with the margin row dead. The margin netlist now holds a second weak cell (word 13, bit 12) that must
+read 1 in a normal read and 0 in a margin read. Narrow cells carry more than their share of current in the
+kit's models: a w=0.65 cell carries up to 0.733 of a cell at sf_hot, too near the 0.75 threshold, so the cell is
+w=0.6 (0.59 to 0.70 of a cell). In a column-level read it reads 1 with 21 to 68 mV of margin at the five corners,
+and with the margin row on it is flagged with 11 to 50 mV (column bench with the cell added, one corner at a
+time). With the margin row dead the margin bench at tt reads both weak cells as 1, so margin_flags_weak is
+missed (scratch copy of the bench).
+
+Column layout
+-------------
+
+The kit's device generators draw at the origin, so every device size is a subcell of its own, placed by its
+origin. Placed by bounding box, the vias sat 0.27 um off the device terminals. Source and drain pads on the
+0.15 um gates came 0.12 um apart (met1.2), so the extra metal1 enclosure now runs along the contact strip. The
+array's diffusion lay more than 15 um from a substrate tap (LU.2), so tap columns were added on both sides. The
+first routing put 30.7 fF of wiring on BL and 1.85 fF between BL and RBL, because the bitline stubs ran the full
+channel height beside the comparator's. With the bitlines in metal2 over the drains, their devices in a row and
+channel of their own and a grounded shield between them, BL carries 14.2 fF of wiring and couples 0.75 fF to
+RBL, a loss of 5% of the differential. BL totals about 30 fF with its devices, above the 25 fF of the plan. With
+9.9 fF on the precharge ramp node the 50 nA ramp started the precharge 180 ns after the clock edge instead of
+58 ns, and the differential fell to zero by row 7 (sense bench at tt with the layout in place). Narrow tracks and
+inner nets placed nearest the rows brought it back. A single row of devices made the column 260 um wide, so the
+comparator and converter moved to rows of their own, 130 um in all. The extracted column gives a worst
+differential of 130.9 mV at tt and 114.7 mV at ss_cold (column bench on the rom_column configuration, commit
+fb3eb87).
 
 Run times
 ---------

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed against the specification before design work started, by reviewers who had no
 part in it and who worked concrete cases by hand. A second reading of the plan added two cases on verification
-(rows 10 and 11). Each finding is listed with the case that failed, its effect, the fix taken and the run that
+(rows 10 and 11), and a review of the first read path, with its netlists, benches and waveforms, added rows 12 to
+17. Each finding is listed with the case that failed, its effect, the fix taken and the run that
 now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
 
 .. list-table::
@@ -97,3 +98,45 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        and labels the figures as extracted. Until then both rows are judged on the schematic and are listed
        as open.
      - Not built yet: the layout of ``rom_column`` stands in ``signoff/pending``.
+   * - 12
+     - Measured at tt (sense bench): a programmed cell's differential fell from 174 mV at row 0 to 117 mV at
+       row 15 while an unprogrammed one stayed at 183 to 188 mV. RBL fell at about 0.59 of a cell's rate,
+       because each deselected two-cell reference stack kept its middle node near -0.34 V, which turned its
+       upper device on from RBL. At ss_cold only 104 mV was left.
+     - Blocks bitline_differential once extracted, moves the margin trip
+     - One reference device per row with its source on vss (w=1, l=13.2) and one margin device (w=0.74, l=20), so no node floats. The two polarities stay within 6.2% of each other in every row.
+     - ``column`` bench at every corner, on the drawn column in the configuration of the column (row column_differential), and ``sense`` at every corner (row bitline_differential).
+   * - 13
+     - Measured: the swing loop with BOOST high had 12.5 deg of phase margin at tt, 18.9 deg at ss_cold and
+       8.9 deg at ff_hot, while the swing_loop bench tied the BOOST port low and reported 82 deg. The loop runs
+       boosted for the first microseconds of every wake.
+     - Blocks swing_loop_stability
+     - The boost current feeds a pair of its own in strong inversion, and the replica is eight gates in parallel. The bench drives BOOST and prints the phase margin in both states.
+     - ``swing_loop`` at every corner, BOOST low and high (row swing_loop_stability), and the planted fault boost_on_main_pair.
+   * - 14
+     - Measured at tt: the margin bench with TEST held low still printed weak_flagged = 1 and
+       nominal_errors = 0, because the half-width cell already read wrong against a reference at 0.59 of a
+       cell. The margin rows could not catch a dead margin row.
+     - Blocks margin_flags_weak as a test
+     - The margin netlist keeps the half-width cell and adds a w=0.6 cell (word 13, bit 12) that reads 1 in a normal read. weak_flagged is 1 only when both are flagged.
+     - ``margin`` bench at every corner (rows margin_flags_weak and margin_passes_nominal). With the margin row dead the bench misses margin_flags_weak (scratch copy at tt).
+   * - 15
+     - Worked by hand: VWL = V(replica) + VGS(replica follower) - VGS(drive followers). With w=0.42 l=1
+       followers sigma(VWL) is about 7 to 9 mV, which moves every cell and reference current on a die by 20 to
+       25% per sigma.
+     - Costs margin on real parts
+     - Followers of w=3 l=7.5 and IREP units of w=2 l=8, with a cascode that keeps their drains off the sense node. sigma(VWL) is 2.495 mV at tt over 30 samples.
+     - ``wordline_level`` bench, 30 fixed-seed samples at tt (own row wordline_level_sigma), ``make wordline-mismatch``, and the planted fault small_followers.
+   * - 16
+     - Worked by hand: BL and RBL side by side in metal1 over about 150 um couple by about 10 fF, which
+       divides the differential by 1 + 2 C_c / C_BL, about a third lost with C_BL near 30 fF.
+     - Blocks bitline_differential once extracted
+     - BL and RBL run in metal2 over their drains with a grounded shield between them and grounded lines at the column's edges. The extracted coupling is 0.75 fF, a loss of 5%.
+     - ``column`` bench on the extracted column (row column_differential), and every whole-circuit bench with the drawn column in place.
+   * - 17
+     - Worked by hand from row 12: with the reference at 0.59 of a cell and the quarter stack added, the margin
+       trip sits near 0.85 of a cell. A nominal cell keeps about 37 mV at ss_cold against about 16 mV of per-bit
+       sigma, so most parts with 128 programmed cells would flag a good one.
+     - Costs test yield
+     - Follows from row 12, whose fix puts the reference back at half a cell.
+     - ``make margin-mismatch``, 30 fixed-seed samples of a column's margin read at tt and ss_cold. Its record, with the samples that missed, is in ``signoff/pending``.
