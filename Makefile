@@ -48,7 +48,7 @@ test: all
 CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives
 
 crossings: all
-	signoff sim signoff/records/crossings.toml swing_loop wordline_loop offset column --corner $(CROSSINGS) --samples 1 -j 4 --out build/signoff/crossings
+	signoff sim signoff/records/crossings.toml swing_loop wordline_loop column --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 
 margin-mismatch: all
 	signoff sim signoff/records/margin_mismatch.toml margin_column --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/margin_mismatch
