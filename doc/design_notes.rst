@@ -196,6 +196,93 @@ comparator and converter moved to rows of their own, 130 um in all. The extracte
 differential of 130.9 mV at tt and 114.7 mV at ss_cold (column bench on the rom_column configuration, commit
 fb3eb87).
 
+Corner crossings
+----------------
+
+``make crossings`` runs the shortest bench of each block once at four crossings that the five corners leave
+out: ss devices at 0 C and 1.62 V with typical passives, ff devices at 70 C and 1.62 V with low passives, ss
+devices with low resistors and capacitors (0 C, 1.62 V), and ff devices with high ones (70 C, 1.98 V). The
+column bench, with the drawn column extracted, also runs the comparator and converter. Every block worked at
+every crossing (commit bd98d22, ``signoff sim`` on ``signoff/records/crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Swing loop, worst phase margin (deg)
+     - Wordline loop, worst phase margin (deg)
+     - Wordline settling, row (ns)
+     - Column, worst differential (mV)
+     - Column, bits wrong
+   * - ss, 0 C, 1.62 V, typical passives
+     - 63.3
+     - 67.8
+     - 807
+     - 128.9
+     - 0
+   * - ff, 70 C, 1.62 V, low passives
+     - 61.4
+     - 55.9
+     - 837
+     - 152.9
+     - 0
+   * - ss, 0 C, 1.62 V, low passives
+     - 63.2
+     - 67.8
+     - 807
+     - 128.8
+     - 0
+   * - ff, 70 C, 1.98 V, high passives
+     - 59.1
+     - 48.0
+     - 842
+     - 171.1
+     - 0
+
+The wordline settling misses the plan's 300 ns at every crossing, as it does at the five corners
+(``signoff/pending``). The offset bench is a 30-sample run and is not part of this record.
+
+Margin read over mismatch
+-------------------------
+
+``make margin-mismatch`` reads one column with the margin row on over 30 fixed-seed mismatch samples at tt and
+30 at ss_cold. One copy of the column has every cell programmed and must read 1 in every row, the other has a
+half-width cell on every row and must read 0. No sample brought a nominal cell's bitline within 37 mV of a wrong
+decision at the sense edge, nor a half-width cell's within 66 mV. Yet in 6 of the 60 samples DOUT came out
+wrong: at tt, sample 4 read all 16 nominal cells as 0 and sample 10 read 9 of them as 0 (rows 0 to 8), and at
+ss_cold, samples 3, 6, 7 and 12 each missed one half-width cell (commit bd98d22). The failure therefore lies after
+the bitlines, in the comparator's latches or the converter under mismatch. The offset row measures the trip
+point at the slave latch and cannot see a converter that holds its output. The cause is not traced yet, and the
+record stands in ``signoff/pending``. Runs of the same decks by hand, outside the sign-off, gave other mismatch
+draws than the sign-off's runs, so the samples are named by the sign-off's numbering only.
+
+First sign-off with the drawn column
+------------------------------------
+
+The first ``.ci/run`` with the drawn column in every whole-circuit bench (clean clone of commit bd98d22) did not
+pass, and these failures are not mended yet:
+
+- At ss_cold the read and sense runs met ngspice errors 'time reversal in Icarus Shim VPI' just after several
+  clock edges, so their figures at that corner were voided. The same checkerboard read at
+  ss_cold with the schematic column ran without the error and read every bit right (``signoff sim`` with
+  ``--schematic``, commit bd98d22).
+- At sf_hot word 1 of both patterns came out as a copy of word 0, word 3 of the second pattern kept one bit of
+  word 2 and its word 4 lost its five ones. The replica swing at the first sense edge was 391 mV at sf_hot and
+  412 mV at ss_cold against 270 mV at tt, so VBP had not settled for the first reads. The drawn column adds
+  wiring to VBP and to the comparator's slow nodes (21 to 23 fF on each master output, 17 fF on each slave
+  output), which slows both the swing loop's wake and the latches.
+- The margin read flagged 8 (ff_hot) to 112 (ss_cold) nominal bits, while both weak cells were flagged.
+- The active current at tt rose to 11.3 uA, within the 12 uA limit, from 4.5 uA on the schematic. The same read
+  at ss_cold drew 4.36 uA with the schematic column and 9.94 uA with the drawn one, so the rise is the drawn
+  column's wiring on its clock and precharge nets, switched in all 16 columns every cycle.
+- The wordline rail settles within 1% only 796 to 842 ns after a row is selected (wordline_loop at the five
+  corners), against the plan's 300 ns.
+
+With the schematic column the same checkerboard reads at sf_hot and ss_cold and the margin reads at tt and
+ss_cold were clean (``signoff sim`` with ``--schematic``, commit bd98d22). Until the drawn column's wiring is cut
+down, the whole-circuit benches run the schematic column, and its bitline wire estimates (12 fF on BL and on RBL)
+are written into rom_core, because LVS refuses them in the column itself.
+
 Run times
 ---------
 
@@ -223,8 +310,14 @@ One run of each bench at tt, on one thread of this machine (CPU time):
      - under 10 s
      - two AC sweeps
    * - wordline_loop
-     - about 5 min
+     - about 5 min, about 8 min with the drawn column
      - 16 columns with their drivers and bias, a 2.4 us transient and 21 pairs of AC sweeps
+   * - column, margin_column
+     - about 2 to 3 min
+     - two columns, with the other fourteen stood in for by their loads
+   * - wordline_level
+     - a few seconds a sample
+     - operating point, 30 samples for the row
 
 A whole-circuit run takes about 10 minutes alone and about 14 minutes when eight run at once, as the sign-off
 does on this machine. The whole sign-off run at five corners then takes about an hour on eight threads (rounds of
