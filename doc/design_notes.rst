@@ -279,7 +279,7 @@ pass, and these failures are not mended yet:
   corners), against the plan's 300 ns.
 
 With the schematic column the same checkerboard reads at sf_hot and ss_cold and the margin reads at tt and
-ss_cold were clean (``signoff sim`` with ``--schematic``, commit bd98d22). Until the drawn column's wiring is cut
+ss_cold were clean (``signoff sim`` with ``--schematic``, commit bd98d22, without wire estimates on the bitlines). Until the drawn column's wiring is cut
 down, the whole-circuit benches run the schematic column, and its bitline wire estimates (12 fF on BL and on RBL)
 are written into rom_core, because LVS refuses them in the column itself.
 
