@@ -37,7 +37,6 @@ read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
 	grep -h "word" build/signoff/wilrom.sim.read_checkerboard/spec/read_checkerboard/tt/post.log
 
-# 30 fixed-seed mismatch samples of the wordline level at tt, the row wordline_level_sigma
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
@@ -53,6 +52,7 @@ crossings: all
 margin-mismatch: all
 	signoff sim signoff/records/margin_mismatch.toml margin_column --corner tt,ss_cold --samples 30 -j 4 --out build/signoff/margin_mismatch
 
+# 30 fixed-seed mismatch samples of the wordline level at tt, the row wordline_level_sigma
 wordline-mismatch: all
 	signoff sim signoff/wilrom.toml wordline_level --corner tt --samples 30 -j 2 --out build/signoff/wordline_mismatch
 
