@@ -279,9 +279,72 @@ pass, and these failures are not mended yet:
   corners), against the plan's 300 ns.
 
 With the schematic column the same checkerboard reads at sf_hot and ss_cold and the margin reads at tt and
-ss_cold were clean (``signoff sim`` with ``--schematic``, commit bd98d22, without wire estimates on the bitlines). Until the drawn column's wiring is cut
-down, the whole-circuit benches run the schematic column, and its bitline wire estimates (12 fF on BL and on RBL)
-are written into rom_core, because LVS refuses them in the column itself.
+ss_cold were clean (``signoff sim`` with ``--schematic``, commit bd98d22, without wire estimates on the bitlines). Until the drawn column's wiring was
+cut down, the whole-circuit benches ran the schematic column (commits ae51ee1 to 9fed040), with bitline wire
+estimates of 12 fF on BL and on RBL written into rom_core, because LVS refuses them in the column itself.
+
+Master latch too slow for its drawn nodes
+-----------------------------------------
+
+Waveforms of column 1 in the checkerboard read at sf_hot with the drawn column (``signoff sim`` of
+read_checkerboard, its deck rerun with more nodes saved and with the boost trial below, layout of commit
+9fed040) showed the cause of the stale
+words. The master tracks the bitlines while CLK is low, starting from its last decision, which it holds at
+full swing. In the half cycle before the sense edge of word 1 the bitlines opened 142 mV the right way, but the
+master's outputs had only crossed over and stood 44 mV apart the right way 2 ns before the edge, and for word 2 only
+19 mV. Each output is a load of about 8 Mohm (200 mV at the 25 nA tail) on its node, and the drawn node
+carries 21 to 23 fF of wiring and of the load's n-well (its body is the output) on top of about 12 fF of device
+charge, so the time constant grew from about 100 ns to about 270 ns against a 500 ns half cycle. In the first
+microseconds after EN, VBP is still above its final value, the swing is near 400 mV and the load resistance
+near twice as high, which is why the first words failed first. Three attempts:
+
+- Pairs on tracks of their own with ground on both sides (master, slave and converter pairs, VBP, VBN). The
+  asymmetric couplings fell from up to 3.4 fF to under 0.8 fF, but each master output rose to 26 to 27 fF,
+  and the reads got worse: 40 bits wrong in the checkerboard at sf_hot, 112 nominal bits in the margin read at
+  tt (``signoff sim`` with that layout). The shields were taken out again.
+- Twice the boost current in the swing controller (the three boost devices at l=4): VBP came within 50 mV of
+  its final level 3.64 us after the start instead of 3.87 us at sf_hot, too little to matter, and the boosted
+  phase margin fell by 4 deg. Not kept.
+- The comparator channel split into a lower band for the comparator row's own nets and an upper band for
+  the nets that the bitline row drops into it, so that comparator devices sit under the bitline row wherever
+  their wires stay in the lower band. The column narrowed from 119 to 92 um and the master outputs fell to
+  about 18 to 19 fF. Then the master's tail was doubled (w=2 l=4, 50 nA) with loads of half the length
+  (w=1 l=3), so the swing stays 200 mV at half the resistance and the time constant is about half. The slave,
+  which follows a full-swing master, keeps its 25 nA. With both, one column's margin read (margin_column) read
+  every nominal cell as 1 and every half-width cell as 0 at tt and ss_cold, the whole margin read at tt had no
+  nominal bit wrong, and the checkerboard reads at sf_hot and ss_cold were right in every bit, where the
+  ss_cold run also met no 'time reversal' from the co-simulation (``signoff sim``, that layout and comparator,
+  with the rom_core of commit 9fed040). Offset sigma went from 6.21 to 6.88 mV (30 samples at tt), and the
+  swing loop's boosted phase margin from 57.3 to 49.0 deg at fs_cold, because the shorter loads put less gate
+  on VBP; the swing_loop bench still loads VBP with schematic comparators and 30 fF of wire, so the drawn
+  column's 20 fF a column on VBP is left out there.
+
+The doubled master costs 16 x 25 nA. The checkerboard read at tt then drew 11.93 uA against the 12 uA
+limit (``signoff sim``, this layout and comparator, rom_core without bitline estimates). Two further layouts
+were tried and not kept:
+
+- The bottom row reordered (precharge ramp, clock gating, converter) for the least wiring on the nets that
+  switch every cycle: clkb, clki, pchb and the converter's nodes went from 225 to 192 fF a column in the
+  extraction. One column's margin read (margin_column at tt) was right, yet the whole-circuit checkerboard read
+  at tt had 128 bits wrong and the margin read at ss_cold 112, every word read as zeros. The extraction showed
+  each slave output coupled 2.1 fF more to one of the slave's clocked tail nodes than the other.
+- The same order with the comparator and converter pairs on tracks of their own between ground tracks, which
+  brought those asymmetries under 0.5 fF (about 1 fF from clkb to the converter's drains): the checkerboard
+  read at tt still had 136 bits wrong, with or without the bitline estimates in rom_core, while the earlier
+  row order read every bit right with or without them. The cause is not traced; it lies in the bottom row's
+  order, which the column benches do not catch.
+
+The whole-circuit benches now run the drawn column, and rom_core carries estimates only for the lines across
+the array.
+
+Wire estimates across the array
+-------------------------------
+
+rom_core still carries 25 fF on each wordline, 40 fF on VWL and 30 fF on VBP and on VBD for the wiring
+between columns. They were set before the column was drawn. At the drawn pitch of 92 um a wordline crosses
+about 70 um of each column beyond the cell and reference devices that the extraction covers, 1.1 mm in all,
+about 95 fF by the kit's Magic coefficients for metal1 (25.8 aF/um2 and 40.6 aF/um at each edge). The
+estimates have not been raised, and the wordline benches do not yet see that load (``signoff/pending``).
 
 Run times
 ---------

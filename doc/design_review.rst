@@ -33,7 +33,10 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        nearly one to one, so small loads give 7 to 12 mV of offset sigma.
      - Blocks offset_sigma
      - Master loads of 6 um2, an input pair of 2 um2 and a latch pair of 1 um2 (divided by the gate gain of
-       about 2.5) give about 5.7 mV by the same sum. The loads' extra capacitance on VBP is covered by BOOST.
+       about 2.5) gave about 5.7 mV by the same sum. The loads' extra capacitance on VBP is covered by BOOST.
+       Once the column was drawn the master needed twice the current at half the load resistance to turn
+       within a half cycle (design notes, 'Master latch too slow for its drawn nodes'): its loads are now
+       w=1 l=3 (3 um2), and the offset bench gave 6.88 mV of sigma at tt.
      - ``offset`` bench, 30 fixed-seed mismatch samples (row offset_sigma).
    * - 3
      - Cells of 2 um2 have 8 to 9.5% current sigma. A margin read leaves a nominal cell 0.25 I_cell of margin,

@@ -99,46 +99,46 @@ snap internal
 # Bitline devices, in the row under the array: name model w l drain gate source body. The input pair is
 # split into halves interdigitated between shorted dummies, and LVS merges the parallel halves.
 set head_devices {
+    clampbl   nfet_01v8 0.42 1  bl enb vss vss
+    clamprbl  nfet_01v8 0.42 1  rbl enb vss vss
+    prebl     pfet_01v8 0.42 1  bl pchb vdda vdda
+    prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
     dummy_a   nfet_01v8 0.5 2   vss vss vss vss
     minp_a    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
     minn_a    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
     minn_b    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
     minp_b    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
     dummy_b   nfet_01v8 0.5 2   vss vss vss vss
-    clampbl   nfet_01v8 0.42 1  bl enb vss vss
-    clamprbl  nfet_01v8 0.42 1  rbl enb vss vss
-    prebl     pfet_01v8 0.42 1  bl pchb vdda vdda
-    prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
 }
 
 # the comparator, latch pair in common centroid, and the converter's input stage beside its slave outputs
 set sense_devices {
+    mtail     nfet_01v8 2 4     sa_mtail1 vbn vss vss
+    mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
     mtrack    nfet_01v8 1 0.5   sa_mpair clkb sa_mtail vss
     mhold     nfet_01v8 1 0.5   sa_mlatch clki sa_mtail vss
-    mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
-    mtail     nfet_01v8 1 4     sa_mtail1 vbn vss vss
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxp_b     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
-    mloadp    pfet_01v8 1 6     sa_mp vbp vdda sa_mp
-    mloadn    pfet_01v8 1 6     sa_mn vbp vdda sa_mn
+    mloadp    pfet_01v8 1 3     sa_mp vbp vdda sa_mp
+    mloadn    pfet_01v8 1 3     sa_mn vbp vdda sa_mn
     sinp      nfet_01v8 1 0.5   qn sa_mp sa_spair vss
     sinn      nfet_01v8 1 0.5   qp sa_mn sa_spair vss
     sxp       nfet_01v8 1 0.5   qn qp sa_slatch vss
     sxn       nfet_01v8 1 0.5   qp qn sa_slatch vss
     sloadp    pfet_01v8 1 6     qp vbp vdda qp
     sloadn    pfet_01v8 1 6     qn vbp vdda qn
+    strack    nfet_01v8 1 0.5   sa_spair clki sa_stail vss
+    shold     nfet_01v8 1 0.5   sa_slatch clkb sa_stail vss
+    scut      nfet_01v8 1 0.5   sa_stail en sa_stail1 vss
+    stail     nfet_01v8 1 4     sa_stail1 vbn vss vss
     cv_dummy_p nfet_01v8 0.42 0.7 clkb qp clkb vss
     cv_in_p   nfet_01v8 0.42 0.7  cv_drain_p qp cv_tail vss
     cv_in_n   nfet_01v8 0.42 0.7  cv_drain_n qn cv_tail vss
     cv_dummy_n nfet_01v8 0.42 0.7 clkb qn clkb vss
     cv_tail   nfet_01v8 0.42 0.15 cv_tail clkb cv_foot vss
     cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
-    shold     nfet_01v8 1 0.5   sa_slatch clkb sa_stail vss
-    strack    nfet_01v8 1 0.5   sa_spair clki sa_stail vss
-    scut      nfet_01v8 1 0.5   sa_stail en sa_stail1 vss
-    stail     nfet_01v8 1 4     sa_stail1 vbn vss vss
 }
 
 # rest of the converter, clock gating and precharge ramp, in the bottom row
@@ -197,20 +197,25 @@ set tap_left [expr {$x_left - 0.6}]
 set x_margin_line [expr {abs($x_margin_source - $x_ref_source) < 0.6 ? $x_ref_source : $x_margin_source}]
 set tap_right [expr {max($x_ref_source, $x_margin_source) + 1.0}]
 
-# Vertical wires of one zone never share an x. Zone 1 is the bottom row and its channel, zone 2 the
-# comparator row, its channel and the drops from the bitline row, zone 3 the bitline channel and the array.
+# Vertical wires of one zone never share an x. Zone 1 is the bottom row and its channel. The comparator
+# channel has a lower band for nets of the comparator row alone (zone 2) and an upper band for the nets that
+# the bitline row drops into it (zone h), so a comparator device may sit under the bitline row's drops
+# wherever its own wires stay in the lower band. Zone 3 is the bitline channel and the array.
 set reserved(1) {}
 set reserved(2) {}
+set reserved(h) {}
 set reserved(3) [list $tap_left $x_outer_left $x_bl $x_shield $x_rbl $x_outer_right $x_ref_source $x_margin_line $tap_right]
 
-proc clear_x {x points zones} {
+# points are pairs of an offset and the zones that its wire passes
+proc clear_x {x points} {
     global reserved
     while 1 {
         set clear 1
         foreach point $points {
+            lassign $point offset zones
             foreach zone $zones {
                 foreach taken $reserved($zone) {
-                    if {abs($x + $point - $taken) < 0.45} {set clear 0}
+                    if {abs($x + $offset - $taken) < 0.47} {set clear 0}
                 }
             }
         }
@@ -224,10 +229,12 @@ proc reserve {x zones} {
     foreach zone $zones {lappend reserved($zone) $x}
 }
 
-# devices left to right with a substrate tie first; stubs are net, x, y over the row, kind
-proc arrange {devices x zones} {
-    set tap_x [clear_x [expr {$x + 0.3}] 0 $zones]
-    reserve $tap_x $zones
+# devices left to right with a substrate tie first; stubs are net, x, y over the row, kind. A net's wires
+# pass the zones that net_zones gives it, or zones.
+proc arrange {devices x zones {net_zones {}}} {
+    set tie_zones [expr {[dict exists $net_zones vss] ? [dict get $net_zones vss] : $zones}]
+    set tap_x [clear_x [expr {$x + 0.3}] [list [list 0 $tie_zones]]]
+    reserve $tap_x $tie_zones
     set stubs [list [list vss $tap_x -2.0 tap]]
     set placed {}
     set fills {}
@@ -247,15 +254,23 @@ proc arrange {devices x zones} {
         } else {
             set gap 0.5
         }
-        set points [list [expr {-$a}] $a $gate_x]
-        if {$pfet} {lappend points $tie_x}
-        set cx [clear_x [expr {$x + $gap + $left}] $points $zones]
+        set points {}
+        set offsets [list [expr {-$a}] $a $gate_x]
+        set nets [list $source $drain $gate]
+        if {$pfet} {
+            lappend offsets $tie_x
+            lappend nets $body
+        }
+        foreach offset $offsets net $nets {
+            lappend points [list $offset [expr {[dict exists $net_zones $net] ? [dict get $net_zones $net] : $zones}]]
+        }
+        set cx [clear_x [expr {$x + $gap + $left}] $points]
         if {$abut && $cx - $left > $x} {lappend fills [list $model $w $x [expr {$cx - $left}]]}
         lappend placed [list $model $w $l $cx $pad $gate_x]
         lappend stubs [list $drain [expr {$cx + $a}] $yc sd] [list $gate [expr {$cx + $gate_x}] $pad gate] \
             [list $source [expr {$cx - $a}] $yc sd]
         if {$pfet} {lappend stubs [list $body [expr {$cx + $tie_x}] 0.0 tap]}
-        foreach point $points {reserve [expr {$cx + $point}] $zones}
+        foreach point $points {reserve [expr {$cx + [lindex $point 0]}] [lindex $point 1]}
         set x [expr {$cx + $right}]
         set previous [list $model $body $pfet $w]
     }
@@ -295,21 +310,32 @@ proc stub {net sx sy kind ty} {
 }
 
 # Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
-# converter and precharge ramp go first, nearest the rows, because their short stubs keep the slow nodes light.
-proc assign_tracks {channel spans bottom} {
+# converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
+# The nets in upper take the tracks above all others: the bitline row's drops reach only those.
+proc assign_tracks {channel spans bottom {upper {}}} {
     global track_y track_pitch
     set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
+    set slots {}
     set first {}
     set later {}
+    set top_first {}
+    set top_later {}
     foreach {net points} $spans {
         set item [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-        if {$net in $driven} {lappend later $item} else {lappend first $item}
+        if {$net in $upper} {
+            if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
+        } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    set slots {}
-    foreach item [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] {
+    set lower [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]]
+    set floor 0
+    foreach item [concat $lower [list band] [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]] {
+        if {$item eq "band"} {
+            set floor [llength $slots]
+            continue
+        }
         lassign $item net low high
-        set index 0
-        foreach taken $slots {
+        set index $floor
+        foreach taken [lrange $slots $floor end] {
             set free 1
             foreach span $taken {
                 lassign $span used_low used_high
@@ -326,11 +352,21 @@ proc assign_tracks {channel spans bottom} {
     return [expr {$track_pitch * [llength $slots]}]
 }
 
-lassign [arrange $head_devices $x_left {2 3}] head_placed head_stubs head_end head_fills
-lassign [arrange $sense_devices $x_left 2] sense_placed sense_stubs sense_end sense_fills
+# nets that the bitline row drops into the comparator channel
+set head_nets {}
+foreach {name model w l drain gate source body} $head_devices {
+    foreach net [list $drain $gate $source $body] {
+        if {$net ni {bl rbl vss} && $net ni $head_nets} {lappend head_nets $net}
+    }
+}
+set up_zones {bl 3 rbl 3 vss 3}
+set down_zones {}
+foreach net $head_nets {lappend down_zones $net {2 h}}
+lassign [arrange $head_devices $x_left h $up_zones] head_placed head_stubs head_end head_fills
+lassign [arrange $sense_devices $x_left 2 $down_zones] sense_placed sense_stubs sense_end sense_fills
 lassign [arrange $devices $x_left 1] low_placed low_stubs low_end low_fills
-set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] 0 {1 2 3}]
-reserve $x_riser {1 2 3}
+set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] [list [list 0 {1 2 h 3}]]]
+reserve $x_riser {1 2 h 3}
 
 # nets of both channels climb through the comparator row
 set ports {clk en vbn vbp vbd dout vdda vss}
@@ -347,8 +383,9 @@ foreach key [array names span 1,*] {
     set net [lindex [split $key ,] 1]
     if {![info exists span(2,$net)]} continue
     set points [concat $span(1,$net) $span(2,$net)]
-    set x [clear_x [expr {([tcl::mathfunc::min {*}$points] + [tcl::mathfunc::max {*}$points]) / 2.0}] 0 {1 2}]
-    reserve $x {1 2}
+    set zones [expr {$net in $head_nets ? {1 2 h} : {1 2}}]
+    set x [clear_x [expr {([tcl::mathfunc::min {*}$points] + [tcl::mathfunc::max {*}$points]) / 2.0}] [list [list 0 $zones]]]
+    reserve $x $zones
     lappend span(1,$net) $x
     lappend span(2,$net) $x
     lappend climbs $net $x
@@ -374,7 +411,7 @@ foreach key [array names span] {
 # rows and channels from the bottom up
 set low_height [assign_tracks 1 $low_spans 2.4]
 set sense_y [expr {2.4 + $low_height + 2.8}]
-set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}]]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}] $head_nets]
 set head_y [expr {$sense_y + 2.4 + $upper_height + 2.8}]
 
 # bitline channel over the bitline devices, the bitlines between ground tracks
@@ -383,6 +420,7 @@ foreach offset {2.4 3.9 5.4 6.9 8.4} {
     lappend head_tracks [expr {$head_y + $offset}]
 }
 lassign $head_tracks head_vss_low rbl_y head_vss_mid bl_y head_vss_top
+set track_y(3,vss) $head_vss_low
 set track_y(3,bl) $bl_y
 set track_y(3,rbl) $rbl_y
 
@@ -399,7 +437,7 @@ foreach item $sense_stubs {
 }
 foreach item $head_stubs {
     lassign $item net sx sy kind
-    set channel [expr {$net in {bl rbl} ? 3 : 2}]
+    set channel [expr {$net in {bl rbl vss} ? 3 : 2}]
     stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
 }
 foreach {net x} $climbs {

@@ -1,4 +1,7 @@
-"""Writes the array level rom_core from a pattern file. Each programmed cell gets its source tie to vss."""
+"""Writes the array level rom_core from a pattern file. Each programmed cell gets its source tie to vss.
+
+The bitlines are drawn in rom_column and come with its extraction; the lines across the array (wordlines,
+bias lines) are not drawn and carry estimated wire loads here."""
 
 import argparse
 import sys
@@ -47,8 +50,6 @@ def core_netlist(words, weak=None):
     for column in COLUMNS:
         sources = " ".join(source_net(words, row, column, weak) for row in ROWS)
         lines.append(f"xcol{column} bl{column} rbl{column} {wordlines} mwl {sources} clk en ibias vbp vbd dout{column} vdda vss rom_column")
-        lines.append(f"cwirebl{column} bl{column} vss 12f")
-        lines.append(f"cwirerbl{column} rbl{column} vss 12f")
     for (row, column), width in sorted(weak.items()):
         lines.append(f"xweak_r{row}_c{column} bl{column} wl{row} vss vss {weak_cell(width)}")
     lines.append(".ends")

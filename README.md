@@ -15,10 +15,10 @@ A margin read (TEST high) raises the reference to three quarters of a cell.
 
 The column is drawn by one Magic script from the kit's device generators (`layout/rom_column.tcl`), with
 BL and RBL in metal2 over their drains and a grounded shield between them. It is DRC clean in the kit's
-KLayout and Magic rules and matches its schematic in netgen, and its own configuration
-(`signoff/rom_column.toml`) simulates the extracted column (capacitance only) at every corner. The whole-circuit
-benches still run the schematic column with estimated bitline wire loads, because with the drawn column in
-place the reads failed at sf_hot and ss_cold (results below and `signoff/pending`).
+KLayout and Magic rules and matches its schematic in netgen. Every whole-circuit bench (reads, wake, sleep,
+sense, margin) and the wordline loop bench simulate the extracted column (capacitance only) with the other
+blocks as schematics, so first_word and bitline_differential are judged with the extracted column; the column's
+own configuration (`signoff/rom_column.toml`) simulates it at every corner as well.
 
 ![Column layout](doc/rom_column_layout.png)
 
