@@ -337,6 +337,16 @@ were tried and not kept:
 The whole-circuit benches now run the drawn column, and rom_core carries estimates only for the lines across
 the array.
 
+Sign-off with the drawn column
+------------------------------
+
+``.ci/run`` on a clean clone of commit 3832b9e with an empty HOME, the drawn column in every whole-circuit
+bench, took 51.2 minutes and 290 CPU minutes on eight threads, and ended SIGNOFF OPEN for both configurations
+with only the rows of ``signoff/pending`` open. Both patterns read right at all five corners, the margin read
+flagged both weak cells and no nominal bit at every corner, the bitline differential was 127.1 mV at worst
+(ss_cold), the active current 11.93 uA at tt, and the three circuit faults and the layout fault were caught.
+The margin mismatch and crossings records were not rerun with this comparator and layout.
+
 Wire estimates across the array
 -------------------------------
 

@@ -35,40 +35,34 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit bd98d22 with an empty HOME, the first
-run of the whole sign-off with the drawn column in place. Every whole-circuit bench, the column bench and the
-wordline loop bench simulated the extracted column (capacitance only) in every place, and the other blocks as
-schematics, which is why the sign-off labels those figures 'on the schematic'. That run did not pass: the rows
-marked missed or not measured are described under the table and in `doc/design_notes.rst`. The whole-circuit
-benches have since gone back to the schematic column, and no whole sign-off of that state has run yet.
+The figures below come from `.ci/run` on a clean clone of commit 3832b9e with an empty HOME. Every
+whole-circuit bench (reads, wake, sleep, sense, margin) and the wordline loop bench simulated the extracted
+column (capacitance only) with the other blocks as schematics, which the sign-off labels 'on the schematic'
+because those blocks are not drawn. Figures marked extracted come from those runs; offset and swing loop are
+block benches on schematics.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Checkerboard read, bits wrong, tt | 0 | 0 | tt | met |
-| Second pattern read, bits wrong, tt | 0 | 0 | tt | met |
-| All 256 bits correct, checkerboard, every corner | 0 | 16 | sf_hot | missed; ss_cold not measured |
-| All 256 bits correct, second pattern, every corner | 0 | 22 | sf_hot | missed; ss_cold not measured |
-| Wake to last word (us) | at most 30 | 20.03 | four corners | ss_cold not measured |
-| EN to first valid word, later of two EN phases (us) | at most 8 | 5.98 | ss_cold | met |
-| Word 0 bits wrong, both EN phases | 0 | 0 | every corner | met |
-| Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.30 | tt | met, stretch missed |
-| Sleep current of VDDA, EN low (nA) | at most 50 | 5.01 | ff_hot | met |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 128.6 | ss_cold | not measured (ss_cold run void) |
-| Column differential, drawn column (mV) | at least 100 | 128.75 | ss_cold | figure met, row open (`signoff/pending`) |
-| Comparator offset sigma, 30 samples (mV) | at most 10 | 6.21 | tt | met |
-| Margin read flags both weak cells | 1 | 1 | every corner | met |
-| Margin read, nominal bits wrong | 0 | 112 | ss_cold | missed (8 to 112 at every corner) |
-| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 57.3 | fs_cold | met |
-| Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.0 | ff_hot | met |
-| VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | met |
-| Replica swing at the first sense edge (mV) | stretch 180 to 220 | 412 | ss_cold | stretch missed |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Checkerboard read, bits wrong | 0 | 0 | every corner | extracted column | met |
+| Second pattern read, bits wrong | 0 | 0 | every corner | extracted column | met |
+| Wake to last word (us) | at most 30 | 20.03 | every corner | extracted column | met |
+| EN to first valid word, later of two EN phases (us) | at most 8 | 5.975 | ss_cold | extracted column | met |
+| Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
+| Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.93 | tt | extracted column | met, stretch missed |
+| Sleep current of VDDA, EN low (nA) | at most 50 | 3.78 | ff_hot | extracted column | met |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 127.1 | ss_cold | extracted column | met |
+| Column differential, column bench (mV) | at least 100 | 125.7 | ss_cold | extracted column | figure met, row open (`signoff/pending`, tool) |
+| Margin read flags both weak cells | 1 | 1 | every corner | extracted column | met |
+| Margin read, nominal bits wrong | 0 | 0 | every corner | extracted column | met |
+| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 48.97 | fs_cold | schematic | met |
+| Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.01 | ff_hot | extracted column | met |
+| Comparator offset sigma, 30 samples (mV) | at most 10 | 6.88 | tt | schematic | met |
+| VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | schematic | met |
 
-At ss_cold the read and sense runs with the extracted column met ngspice errors of the form 'time reversal in
-Icarus Shim VPI', so their figures were voided (the sense figure above is the one that
-run printed). The same checkerboard read at ss_cold with the schematic column ran clean, read every bit right
-and drew 4.36 uA (`signoff sim ... --schematic`, commit bd98d22). At sf_hot the first words read as copies of the
-previous word, while the replica swing at the first sense edge was 391 mV: word 1 of both patterns came out as word 0, word 3 of the second pattern kept one bit of word 2, and its word 4 lost all five of its ones. The active row is specified at tt only.
-The model, the sequencer's bench and reset test, the flow and the signature are not built yet (`signoff/pending`).
+The active current at the other corners, which the specification does not judge, was 10.79 (sf_hot) to
+13.67 uA (ff_hot, 1.98 V). The model, the sequencer's bench and reset test, the flow and the signature are not
+built yet (`signoff/pending`). The three planted circuit faults and the layout fault were each caught by their row, and the run ended
+SIGNOFF OPEN for both configurations, with only the rows of `signoff/pending` open, in 51.2 minutes.
 
 ## Set-up and use
 
