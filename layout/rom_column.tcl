@@ -326,27 +326,25 @@ proc assign_tracks {channel spans bottom {upper {}}} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    set lower [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]]
-    set floor 0
-    foreach item [concat $lower [list band] [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]] {
-        if {$item eq "band"} {
-            set floor [llength $slots]
-            continue
-        }
-        lassign $item net low high
-        set index $floor
-        foreach taken [lrange $slots $floor end] {
-            set free 1
-            foreach span $taken {
-                lassign $span used_low used_high
-                if {$low < $used_high + 0.8 && $high + 0.8 > $used_low} {set free 0}
+    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
+            [concat [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
+        set floor [llength $slots]
+        foreach item $band {
+            lassign $item net low high
+            set index $floor
+            foreach taken [lrange $slots $floor end] {
+                set free 1
+                foreach span $taken {
+                    lassign $span used_low used_high
+                    if {$low < $used_high + 0.8 && $high + 0.8 > $used_low} {set free 0}
+                }
+                if {$free} break
+                incr index
             }
-            if {$free} break
-            incr index
+            if {$index == [llength $slots]} {lappend slots {}}
+            lset slots $index [concat [lindex $slots $index] [list [list $low $high]]]
+            set track_y($channel,$net) [expr {$bottom + $track_pitch * ($index + 1)}]
         }
-        if {$index == [llength $slots]} {lappend slots {}}
-        lset slots $index [concat [lindex $slots $index] [list [list $low $high]]]
-        set track_y($channel,$net) [expr {$bottom + $track_pitch * ($index + 1)}]
     }
     set track_y($channel,vss) $bottom
     return [expr {$track_pitch * [llength $slots]}]
