@@ -104,10 +104,10 @@ set head_devices {
     prebl     pfet_01v8 0.42 1  bl pchb vdda vdda
     prerbl    pfet_01v8 0.42 1  rbl pchb vdda vdda
     dummy_a   nfet_01v8 0.5 2   vss vss vss vss
-    minp_a    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
-    minn_a    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
-    minn_b    nfet_01v8 0.5 2   sa_mp bl sa_mpair vss
-    minp_b    nfet_01v8 0.5 2   sa_mn rbl sa_mpair vss
+    minp_a    nfet_01v8 0.5 2   sa_dn rbl sa_mpair vss
+    minn_a    nfet_01v8 0.5 2   sa_dp bl sa_mpair vss
+    minn_b    nfet_01v8 0.5 2   sa_dp bl sa_mpair vss
+    minp_b    nfet_01v8 0.5 2   sa_dn rbl sa_mpair vss
     dummy_b   nfet_01v8 0.5 2   vss vss vss vss
 }
 
@@ -116,6 +116,8 @@ set sense_devices {
     mtail     nfet_01v8 2 4     sa_mtail1 vbn vss vss
     mcut      nfet_01v8 1 0.5   sa_mtail en sa_mtail1 vss
     mtrack    nfet_01v8 1 0.5   sa_mpair clkb sa_mtail vss
+    mswp      nfet_01v8 1 0.5   sa_mp clkb sa_dp vss
+    mswn      nfet_01v8 1 0.5   sa_mn clkb sa_dn vss
     mhold     nfet_01v8 1 0.5   sa_mlatch clki sa_mtail vss
     mxp_a     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
@@ -311,9 +313,12 @@ proc stub {net sx sy kind ty} {
 
 # Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
 # converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
-# The nets in upper take the tracks above all others: the bitline row's drops reach only those.
-proc assign_tracks {channel spans bottom {upper {}}} {
-    global track_y track_pitch
+# The nets in upper take the tracks above all others: the bitline row's drops reach only those. The nets in
+# guarded, the master's outputs, take a track each between two ground tracks under the upper nets, so that
+# no switched net runs beside one of them and not the other.
+proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
+    global track_y track_pitch guard_y
+    set guard_y {}
     set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
     set slots {}
     set first {}
@@ -322,12 +327,23 @@ proc assign_tracks {channel spans bottom {upper {}}} {
     set top_later {}
     foreach {net points} $spans {
         set item [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-        if {$net in $upper} {
+        if {$net in $guarded} {
+            continue
+        } elseif {$net in $upper} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
+    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] guarded \
             [concat [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
+        if {$band eq "guarded"} {
+            if {[llength $guarded] == 0} continue
+            foreach net [concat guard $guarded guard] {
+                lappend slots {{-1e9 1e9}}
+                set y [expr {$bottom + $track_pitch * [llength $slots]}]
+                if {$net eq "guard"} {lappend guard_y $y} else {set track_y($channel,$net) $y}
+            }
+            continue
+        }
         set floor [llength $slots]
         foreach item $band {
             lassign $item net low high
@@ -409,7 +425,7 @@ foreach key [array names span] {
 # rows and channels from the bottom up
 set low_height [assign_tracks 1 $low_spans 2.4]
 set sense_y [expr {2.4 + $low_height + 2.8}]
-set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}] $head_nets]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}] $head_nets {sa_mp sa_mn}]
 set head_y [expr {$sense_y + 2.4 + $upper_height + 2.8}]
 
 # bitline channel over the bitline devices, the bitlines between ground tracks
@@ -516,7 +532,7 @@ pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 
 
 # ground riser from the bottom channel to the bitline channel
 rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
-foreach ty [list $track_y(1,vss) $track_y(2,vss) $head_vss_low $head_vss_mid $head_vss_top] {
+foreach ty [concat [list $track_y(1,vss) $track_y(2,vss)] $guard_y [list $head_vss_low $head_vss_mid $head_vss_top]] {
     via $x_riser $ty
     lappend track_points($ty,vss) $x_riser
     lappend track_points($ty,vss) $x_left
