@@ -85,42 +85,45 @@ xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl push push vdda 0 wl_level
 xrow0 sel0 vwl wl0 vdda 0 wl_driver
-cwirewl0 wl0 0 25f
+cwirewl0 wl0 0 100f
 xrow1 sel1 vwl wl1 vdda 0 wl_driver
-cwirewl1 wl1 0 25f
+cwirewl1 wl1 0 100f
 xrow2 sel2 vwl wl2 vdda 0 wl_driver
-cwirewl2 wl2 0 25f
+cwirewl2 wl2 0 100f
 xrow3 sel3 vwl wl3 vdda 0 wl_driver
-cwirewl3 wl3 0 25f
+cwirewl3 wl3 0 100f
 xrow4 sel4 vwl wl4 vdda 0 wl_driver
-cwirewl4 wl4 0 25f
+cwirewl4 wl4 0 100f
 xrow5 sel5 vwl wl5 vdda 0 wl_driver
-cwirewl5 wl5 0 25f
+cwirewl5 wl5 0 100f
 xrow6 sel6 vwl wl6 vdda 0 wl_driver
-cwirewl6 wl6 0 25f
+cwirewl6 wl6 0 100f
 xrow7 sel7 vwl wl7 vdda 0 wl_driver
-cwirewl7 wl7 0 25f
+cwirewl7 wl7 0 100f
 xrow8 sel8 vwl wl8 vdda 0 wl_driver
-cwirewl8 wl8 0 25f
+cwirewl8 wl8 0 100f
 xrow9 sel9 vwl wl9 vdda 0 wl_driver
-cwirewl9 wl9 0 25f
+cwirewl9 wl9 0 100f
 xrow10 sel10 vwl wl10 vdda 0 wl_driver
-cwirewl10 wl10 0 25f
+cwirewl10 wl10 0 100f
 xrow11 sel11 vwl wl11 vdda 0 wl_driver
-cwirewl11 wl11 0 25f
+cwirewl11 wl11 0 100f
 xrow12 sel12 vwl wl12 vdda 0 wl_driver
-cwirewl12 wl12 0 25f
+cwirewl12 wl12 0 100f
 xrow13 sel13 vwl wl13 vdda 0 wl_driver
-cwirewl13 wl13 0 25f
+cwirewl13 wl13 0 100f
 xrow14 sel14 vwl wl14 vdda 0 wl_driver
-cwirewl14 wl14 0 25f
+cwirewl14 wl14 0 100f
 xrow15 sel15 vwl wl15 vdda 0 wl_driver
-cwirewl15 wl15 0 25f
+cwirewl15 wl15 0 100f
 xmarginrow margin vwl mwl vdda 0 wl_driver
-cwiremwl mwl 0 25f
+cwiremwl mwl 0 100f
 cwirevwl vwl 0 40f
-cwirevbp vbp 0 30f
-cwirevbd vbd 0 30f
+cwirevbp vbp 0 40f
+cwirevbd vbd 0 80f
+cwireibias ibias 0 10f
+cwireclk clk 0 60f
+cwireen en 0 15f
 
 * the two columns read, each into a boundary cell on vddd
 xone blone rblone wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 mwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk en ibias vbp vbd doutone vdda 0 rom_column

@@ -13,7 +13,7 @@ vboost boost_drive 0 pwl(0 0 0.2u 0 0.205u {vdd} 2.2u {vdd} 2.205u 0)
 rboost boost_drive boost 1k
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
-cwirevbp vbp 0 30f
+cwirevbp vbp 0 40f
 
 * clock through 1 kohm into the column's clock inverters, here kit cells
 vclk_source clk_drive 0 pulse(0 {vdd} 0 5n 5n 495n 1u)

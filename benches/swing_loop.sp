@@ -15,7 +15,7 @@ rboost boost_drive boost 1k
 * controller and its load, the loads of 16 comparators
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vfb vdda 0 swing_ctrl
-cwirevbp vbp 0 30f
+cwirevbp vbp 0 40f
 vclk clk_in 0 0
 vclkb clkb_in 0 {vdd}
 vhigh high 0 {vdd}

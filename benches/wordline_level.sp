@@ -16,8 +16,8 @@ rboost boost_drive boost 1k
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl sense sense vdda 0 wl_level
-cwirevbp vbp 0 30f
-cwirevbd vbd 0 30f
+cwirevbp vbp 0 40f
+cwirevbd vbd 0 80f
 
 * rail and its seventeen drivers, every select low
 cwirevwl vwl 0 40f

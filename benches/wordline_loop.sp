@@ -16,8 +16,8 @@ rboost boost_drive boost 1k
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl sense push vdda 0 wl_level
-cwirevbp vbp 0 30f
-cwirevbd vbd 0 30f
+cwirevbp vbp 0 40f
+cwirevbd vbd 0 80f
 
 * break: vinject carries the voltage, iinject the current
 vinject join sense dc 0 ac 0
@@ -58,23 +58,24 @@ xrow13 idle rail wl13 vdda 0 wl_driver
 xrow14 idle rail wl14 vdda 0 wl_driver
 xrow15 idle rail wl15 vdda 0 wl_driver
 xmarginrow margin rail mwl vdda 0 wl_driver
-cwirewl0 wl0 0 25f
-cwirewl1 wl1 0 25f
-cwirewl2 wl2 0 25f
-cwirewl3 wl3 0 25f
-cwirewl4 wl4 0 25f
-cwirewl5 wl5 0 25f
-cwirewl6 wl6 0 25f
-cwirewl7 wl7 0 25f
-cwirewl8 wl8 0 25f
-cwirewl9 wl9 0 25f
-cwirewl10 wl10 0 25f
-cwirewl11 wl11 0 25f
-cwirewl12 wl12 0 25f
-cwirewl13 wl13 0 25f
-cwirewl14 wl14 0 25f
-cwirewl15 wl15 0 25f
-cwiremwl mwl 0 25f
+* wire estimate of each wordline between the columns, as tools/write_core.py writes it in rom_core
+cwirewl0 wl0 0 100f
+cwirewl1 wl1 0 100f
+cwirewl2 wl2 0 100f
+cwirewl3 wl3 0 100f
+cwirewl4 wl4 0 100f
+cwirewl5 wl5 0 100f
+cwirewl6 wl6 0 100f
+cwirewl7 wl7 0 100f
+cwirewl8 wl8 0 100f
+cwirewl9 wl9 0 100f
+cwirewl10 wl10 0 100f
+cwirewl11 wl11 0 100f
+cwirewl12 wl12 0 100f
+cwirewl13 wl13 0 100f
+cwirewl14 wl14 0 100f
+cwirewl15 wl15 0 100f
+cwiremwl mwl 0 100f
 
 * sixteen columns, every cell programmed, so each row carries its most cell current.
 * the clock is held high: the precharge half, in which a fresh row charges.

@@ -350,11 +350,15 @@ The margin mismatch and crossings records were not rerun with this comparator an
 Wire estimates across the array
 -------------------------------
 
-rom_core still carries 25 fF on each wordline, 40 fF on VWL and 30 fF on VBP and on VBD for the wiring
-between columns. They were set before the column was drawn. At the drawn pitch of 92 um a wordline crosses
-about 70 um of each column beyond the cell and reference devices that the extraction covers, 1.1 mm in all,
-about 95 fF by the kit's Magic coefficients for metal1 (25.8 aF/um2 and 40.6 aF/um at each edge). The
-estimates have not been raised, and the wordline benches do not yet see that load (``signoff/pending``).
+rom_core carried 25 fF on each wordline, 40 fF on VWL and 30 fF on VBP and on VBD for the wiring between
+columns, set before the column was drawn. At the drawn pitch of 92 um a wordline crosses 15 gaps of about
+75 um between the pieces that the columns' extraction covers (the 17 um over each column's cell and reference
+devices), 1.1 mm of metal1 0.23 um wide, about 98 fF by the kit's Magic coefficients (25.8 aF/um2 of area and
+40.6 aF/um at each edge). tools/write_core.py now writes 100 fF on each wordline and on the margin wordline,
+and the column, margin column and wordline loop benches carry the same. Beside the gates that a wordline
+drives (16 cells of 6 um2 and 16 reference devices of 13.2 um2) the rise is a few percent of its load. VBP and
+VBN run across each drawn column on their port tracks and only the part left of the comparator rows is not
+extracted, within the 30 fF estimate; VWL runs along the drivers, within 40 fF.
 
 Run times
 ---------

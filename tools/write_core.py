@@ -15,6 +15,14 @@ COLUMNS = range(BITS)
 CELL_WIDTH = 1.0
 CELL_LENGTH = 6
 HALF_WIDTH = 0.5
+# A wordline crosses 16 columns at the drawn pitch of 92 um, and each column's extraction covers only the
+# 17 um over its cell and reference devices: the 15 gaps between them leave about 1.1 mm of metal1 0.23 um
+# wide, about 98 fF by the kit's Magic coefficients (25.8 aF/um2 of area, 40.6 aF/um at each edge).
+WORDLINE_WIRE = "100f"
+# The lines that run along the rows reach into each drawn column only as far as its port tracks do, and the
+# gaps between columns are left at the same 87 aF/um: VBP 30 um a gap (40 fF), VBD 61 um (80 fF), the master
+# bias line 4 um (10 fF), CLK 48 um (60 fF) and EN 11 um (15 fF), for 15 gaps.
+LINE_WIRES = {"vbp": "40f", "vbd": "80f", "ibias": "10f", "clk": "60f", "en": "15f"}
 
 
 def weak_cell(width):
@@ -45,8 +53,9 @@ def core_netlist(words, weak=None):
     ]
     for row in ROWS:
         lines.append(f"xrow{row} sel{row} vwl wl{row} vdda vss wl_driver")
-        lines.append(f"cwirewl{row} wl{row} vss 25f")
-    lines += ["xmarginrow margin vwl mwl vdda vss wl_driver", "cwiremwl mwl vss 25f", "cwirevwl vwl vss 40f", "cwirevbp vbp vss 30f", "cwirevbd vbd vss 30f", ""]
+        lines.append(f"cwirewl{row} wl{row} vss {WORDLINE_WIRE}")
+    lines += ["xmarginrow margin vwl mwl vdda vss wl_driver", f"cwiremwl mwl vss {WORDLINE_WIRE}", "cwirevwl vwl vss 40f"]
+    lines += [f"cwire{net} {net} vss {value}" for net, value in LINE_WIRES.items()] + [""]
     for column in COLUMNS:
         sources = " ".join(source_net(words, row, column, weak) for row in ROWS)
         lines.append(f"xcol{column} bl{column} rbl{column} {wordlines} mwl {sources} clk en ibias vbp vbd dout{column} vdda vss rom_column")
