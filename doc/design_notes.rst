@@ -203,7 +203,8 @@ Corner crossings
 out: ss devices at 0 C and 1.62 V with typical passives, ff devices at 70 C and 1.62 V with low passives, ss
 devices with low resistors and capacitors (0 C, 1.62 V), and ff devices with high ones (70 C, 1.98 V). The
 column bench, with the drawn column extracted, also runs the comparator and converter. Every block worked at
-every crossing (commit bd98d22, ``signoff sim`` on ``signoff/records/crossings.toml``).
+every crossing (commit d244d62, ``signoff sim`` on ``signoff/records/crossings.toml``; the first record, on
+commit bd98d22, gave the same picture).
 
 .. list-table::
    :header-rows: 1
@@ -215,28 +216,28 @@ every crossing (commit bd98d22, ``signoff sim`` on ``signoff/records/crossings.t
      - Column, worst differential (mV)
      - Column, bits wrong
    * - ss, 0 C, 1.62 V, typical passives
-     - 63.3
-     - 67.8
-     - 807
-     - 128.9
+     - 60.7
+     - 67.7
+     - 819
+     - 125.4
      - 0
    * - ff, 70 C, 1.62 V, low passives
-     - 61.4
-     - 55.9
-     - 837
-     - 152.9
+     - 58.7
+     - 56.0
+     - 841
+     - 140.2
      - 0
    * - ss, 0 C, 1.62 V, low passives
-     - 63.2
-     - 67.8
-     - 807
-     - 128.8
+     - 60.4
+     - 67.7
+     - 818
+     - 125.4
      - 0
    * - ff, 70 C, 1.98 V, high passives
-     - 59.1
+     - 56.5
      - 48.0
-     - 842
-     - 171.1
+     - 846
+     - 152.7
      - 0
 
 The wordline settling misses the plan's 300 ns at every crossing, as it does at the five corners
@@ -252,8 +253,8 @@ decision at the sense edge, nor a half-width cell's within 66 mV. Yet in 6 of th
 wrong: at tt, sample 4 read all 16 nominal cells as 0 and sample 10 read 9 of them as 0 (rows 0 to 8), and at
 ss_cold, samples 3, 6, 7 and 12 each missed one half-width cell (commit bd98d22). The failure therefore lies after
 the bitlines, in the comparator's latches or the converter under mismatch. The offset row measures the trip
-point at the slave latch and cannot see a converter that holds its output. The cause is not traced yet, and the
-record stands in ``signoff/pending``. Runs of the same decks by hand, outside the sign-off, gave other mismatch
+point at the slave latch and cannot see a converter that holds its output. The cause was traced later (Master pulled
+through its input pair while it holds). Runs of the same decks by hand, outside the sign-off, gave other mismatch
 draws than the sign-off's runs, so the samples are named by the sign-off's numbering only.
 
 First sign-off with the drawn column
@@ -337,6 +338,43 @@ were tried and not kept:
 The whole-circuit benches now run the drawn column, and rom_core carries estimates only for the lines across
 the array.
 
+Master pulled through its input pair while it holds
+---------------------------------------------------
+
+``make margin-mismatch`` on commit 9cc168b had nominal cells flagged in 6 of the 60 samples (tt samples 4, 18,
+20 and 21, ss_cold samples 4 and 20, one to eight cells each), while every bitline pair stood at least 36 mV the
+right way at its sense edge and no half-width cell was missed. The deck of tt sample 4, rerun with the master's
+nodes saved, reproduced its 8 wrong cells and showed the cause. At the sense edge the master stops tracking:
+its tail moves from the input pair to the latch pair, but the pair stayed on the outputs with its common
+source floating. In the same few ns the row changes, and the falling wordline pulled RBL down 200 mV and BL
+70 mV. From 80 to 150 ns after the edge the precharge lifts both bitlines to VDD, and the floating common source
+followed through the pair, charged from the master's outputs. In row 3 the master held 69 mV the right way at
+the edge, about 60 mV until the precharge, 20 mV at 150 ns and -91 mV at 300 ns. The master's latch regenerates
+slowly (a time constant above 100 ns), so a kick of a few tens of mV in its first 150 ns decides it. The drawn
+wiring added its own kick: pchb ran one track from sa_mp and coupled 0.81 fF to it against 0.24 fF to sa_mn,
+and the floating common source 1.77 fF against 0.85 fF.
+
+Two switches, gate clkb, between the pair's drains and the master's outputs (xmswp and xmswn, w=1 l=0.5) cut
+the pair from the outputs while the master holds. Added by hand to the extracted netlist of tt sample 4, they
+brought its wrong cells from 8 to 1 (row 9, 44 mV at its edge, still pulled by pchb). In the layout the
+master's outputs now run on tracks of their own between two ground tracks of the comparator channel. The
+largest coupling difference left to them is 0.24 fF, from the latch tail, and 0.12 fF from clki; the slave's
+and the switches' own devices couple the two outputs alike (commit 19fd83e). With both, the record had one
+sample of 60 wrong: tt sample 14 flagged 4 nominal cells whose bitlines stood 59 to 71 mV the right way. Its
+master tracked with a gain of about 0.67 where the nominal run gives 1.25, and settled about 40 mV off. The
+offset row gave 9.49 mV (30 samples at tt, limit 10 mV), with samples at -29 and +20 mV.
+
+The switches were then tried as pfets, gate clki, which keep the pair's drains at the outputs' level while
+tracking: the offset row gave 10.06 mV, and tt sample 14 with them in its extracted netlist flagged 6 cells. Not
+kept. The offset bench keeps each device's mismatch draw when only sizes change, so each device was then
+tried at four times its area, the same samples compared: the input pair moved the two outliers to -30 and
++20 mV, the latch pair to -24 and +18 mV, and the master's loads (w=2 l=6) to -4 and +13 mV, with most samples
+a few mV more positive, the mark of a slower master; loads that wide also broke the sense row's spacing to its
+tie. The loads' threshold mismatch sets most of the offset: each is a subthreshold device, whose current moves
+by about 11% per 4 mV. At twice the area (w=1.4 l=4.2, the same w/l) the offset row gave 6.01 mV over samples
+from -12 to +12 mV, the checkerboard at sf_hot read every bit right, and the swing loop's boosted phase margin
+at fs_cold rose from 49.06 to 54.27 deg from the longer gates on VBP (``signoff sim``, commit d244d62).
+
 Sign-off with the drawn column
 ------------------------------
 
@@ -356,9 +394,13 @@ columns, set before the column was drawn. At the drawn pitch of 92 um a wordline
 devices), 1.1 mm of metal1 0.23 um wide, about 98 fF by the kit's Magic coefficients (25.8 aF/um2 of area and
 40.6 aF/um at each edge). tools/write_core.py now writes 100 fF on each wordline and on the margin wordline,
 and the column, margin column and wordline loop benches carry the same. Beside the gates that a wordline
-drives (16 cells of 6 um2 and 16 reference devices of 13.2 um2) the rise is a few percent of its load. VBP and
-VBN run across each drawn column on their port tracks and only the part left of the comparator rows is not
-extracted, within the 30 fF estimate; VWL runs along the drivers, within 40 fF.
+drives (16 cells of 6 um2 and 16 reference devices of 13.2 um2) the rise is a few percent of its load. The
+lines along the rows reach into each drawn column only as far as its port tracks, so the gaps between columns
+are not extracted either: at the same 87 aF/um over 15 gaps, VBP (30 um a gap) now carries 40 fF, VBD (61 um)
+80 fF, the master bias line (4 um) 10 fF, CLK (48 um) 60 fF and EN (11 um) 15 fF, in rom_core and in every
+bench that stands in for it. VWL runs along the drivers and keeps 40 fF. With these estimates the wordline loop
+at ff_hot gave 48.03 deg and a row settling of 846 ns (``signoff sim``, commit d244d62), and the swing loop at
+fs_cold 54.27 deg with the master loads of commit dd6dc46, whose longer gates load VBP more.
 
 Run times
 ---------

@@ -36,7 +36,10 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        about 2.5) gave about 5.7 mV by the same sum. The loads' extra capacitance on VBP is covered by BOOST.
        Once the column was drawn the master needed twice the current at half the load resistance to turn
        within a half cycle (design notes, 'Master latch too slow for its drawn nodes'): its loads are now
-       w=1 l=3 (3 um2), and the offset bench gave 6.88 mV of sigma at tt.
+       w=1 l=3 (3 um2), and the offset bench gave 6.88 mV of sigma at tt. Switches that cut the input pair from
+       the master's outputs while it holds (design notes, 'Master pulled through its input pair while it
+       holds') came with other draws and 9.49 mV; the loads, which set most of the offset, are now w=1.4
+       l=4.2 (5.9 um2), and the offset bench gave 6.01 mV.
      - ``offset`` bench, 30 fixed-seed mismatch samples (row offset_sigma).
    * - 3
      - Cells of 2 um2 have 8 to 9.5% current sigma. A margin read leaves a nominal cell 0.25 I_cell of margin,
