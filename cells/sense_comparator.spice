@@ -10,8 +10,8 @@ xmswn mn clkb dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 xmswp mp clkb dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxp mn mp mlatch vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 1 um2, its offset is divided by the gate gain
 xmxn mp mn mlatch vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmloadp mp vbp vdda mp sky130_fd_pr__pfet_01v8 w=1.4 l=4.2 ad=0.406 as=0.406 pd=3.38 ps=3.38    $ half the replica load's w/l for twice its current at the same swing; 5.9 um2, as their threshold mismatch sets most of the offset, and no larger, as their well and gate load the slow outputs
-xmloadn mn vbp vdda mn sky130_fd_pr__pfet_01v8 w=1.4 l=4.2 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmloadp mp vbp vdda mp sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ half the replica load's length for twice its current at the same swing; a shorter well holds less charge
+xmloadn mn vbp vdda mn sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * slave, tracks while clk is high
 xstail stail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

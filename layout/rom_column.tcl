@@ -123,8 +123,8 @@ set sense_devices {
     mxn_a     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxn_b     nfet_01v8 0.5 1   sa_mp sa_mn sa_mlatch vss
     mxp_b     nfet_01v8 0.5 1   sa_mn sa_mp sa_mlatch vss
-    mloadp    pfet_01v8 1.4 4.2 sa_mp vbp vdda sa_mp
-    mloadn    pfet_01v8 1.4 4.2 sa_mn vbp vdda sa_mn
+    mloadp    pfet_01v8 1 3     sa_mp vbp vdda sa_mp
+    mloadn    pfet_01v8 1 3     sa_mn vbp vdda sa_mn
     sinp      nfet_01v8 1 0.5   qn sa_mp sa_spair vss
     sinn      nfet_01v8 1 0.5   qp sa_mn sa_spair vss
     sxp       nfet_01v8 1 0.5   qn qp sa_slatch vss
