@@ -204,7 +204,8 @@ out: ss devices at 0 C and 1.62 V with typical passives, ff devices at 70 C and 
 devices with low resistors and capacitors (0 C, 1.62 V), and ff devices with high ones (70 C, 1.98 V). The
 column bench, with the drawn column extracted, also runs the comparator and converter. Every block worked at
 every crossing (commit d244d62, ``signoff sim`` on ``signoff/records/crossings.toml``; the first record, on
-commit bd98d22, gave the same picture).
+commit bd98d22, gave the same picture). This record was made with the master loads at w=1.4 l=4.2, since
+taken back to w=1 l=3 (Master pulled through its input pair while it holds); it has not been rerun with them.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +255,7 @@ wrong: at tt, sample 4 read all 16 nominal cells as 0 and sample 10 read 9 of th
 ss_cold, samples 3, 6, 7 and 12 each missed one half-width cell (commit bd98d22). The failure therefore lies after
 the bitlines, in the comparator's latches or the converter under mismatch. The offset row measures the trip
 point at the slave latch and cannot see a converter that holds its output. The cause was traced later (Master pulled
-through its input pair while it holds). Runs of the same decks by hand, outside the sign-off, gave other mismatch
+through its input pair while it holds); after the repair one sample of 60 was wrong. Runs of the same decks by hand, outside the sign-off, gave other mismatch
 draws than the sign-off's runs, so the samples are named by the sign-off's numbering only.
 
 First sign-off with the drawn column
@@ -375,6 +376,23 @@ by about 11% per 4 mV. At twice the area (w=1.4 l=4.2, the same w/l) the offset 
 from -12 to +12 mV, the checkerboard at sf_hot read every bit right, and the swing loop's boosted phase margin
 at fs_cold rose from 49.06 to 54.27 deg from the longer gates on VBP (``signoff sim``, commit d244d62).
 
+``make margin-mismatch`` with both changes (commit d244d62) read every nominal cell as 1 and every half-width
+cell as 0 in all 60 samples, with nominal bitlines down to 42.6 mV the right way at tt and 35.6 mV at ss_cold,
+and half-width ones down to 40.7 mV at tt and 53.3 mV at ss_cold. Sixty samples bound the rate of a failing
+part only to a few percent; the record is not a yield figure.
+
+The larger loads were not kept. ``.ci/run`` on a clean clone of commit d0030b3 read the checkerboard with 8 bits
+wrong at ss_cold, the second pattern with 30 and the margin read with 30 nominal bits flagged, while every
+other corner read right. The replica swing at the first sense edge was 540 mV at ss_cold, against 235 mV with
+the smaller loads: the 32 master loads of a read path, each a strongly inverted gate of 5.9 um2 on VBP, doubled
+that part of VBP's load and the swing loop woke more slowly. The second pattern lost bits in words 3 to 5, 7
+and 9 and read words 10 to 15 right; the waveforms of that run were not read, so the slower master is the
+likely cause but not a shown one. The checkerboard at sf_hot,
+the corner tried before the loads were taken in, had read right; ss_cold was not tried. The loads went back to
+w=1 l=3 (commit 6c81ca9), so the design stands with the switches and the guarded tracks: its margin record is
+the one sample of 60 above (commit 19fd83e, ``signoff/pending``) and its offset 9.49 mV. Larger loads need a
+VBP that wakes faster first.
+
 Sign-off with the drawn column
 ------------------------------
 
@@ -384,6 +402,21 @@ with only the rows of ``signoff/pending`` open. Both patterns read right at all 
 flagged both weak cells and no nominal bit at every corner, the bitline differential was 127.1 mV at worst
 (ss_cold), the active current 11.93 uA at tt, and the three circuit faults and the layout fault were caught.
 The margin mismatch and crossings records were not rerun with this comparator and layout.
+
+Sign-off with the switched master
+---------------------------------
+
+``.ci/run`` on a clean clone of commit 6c81ca9 (switches and guarded tracks, master loads at w=1 l=3, the wire
+estimates of commit d244d62) did not pass. At sf_hot the checkerboard read and the sense run stopped with the
+ngspice error 'time reversal in Icarus Shim VPI' at 20.0007 us, after the last word had been captured, so the
+sign-off voided their figures and gave an error on all_bits_checkerboard, last_word and bitline_differential.
+It is the co-simulation error met at ss_cold in the first sign-off with the drawn column, here at another
+corner; it is not traced and not mended. Every other row was met at every corner: both patterns elsewhere
+read right, the margin read flagged both weak cells and no nominal bit at every corner, the worst bitline
+differential was 131.2 mV (ss_cold), the active current 11.69 uA at tt, the sleep current 6.15 nA at ff_hot,
+the offset 9.49 mV, the swing loop's worst phase margin 49.06 deg (fs_cold) and the wordline loop's 48.03 deg
+(ff_hot). The spec stage took 3465 s; the planted fault runs had not ended when these figures were read from
+the run folders, so this record has no fault results and no whole-run time.
 
 Wire estimates across the array
 -------------------------------
@@ -399,8 +432,8 @@ lines along the rows reach into each drawn column only as far as its port tracks
 are not extracted either: at the same 87 aF/um over 15 gaps, VBP (30 um a gap) now carries 40 fF, VBD (61 um)
 80 fF, the master bias line (4 um) 10 fF, CLK (48 um) 60 fF and EN (11 um) 15 fF, in rom_core and in every
 bench that stands in for it. VWL runs along the drivers and keeps 40 fF. With these estimates the wordline loop
-at ff_hot gave 48.03 deg and a row settling of 846 ns (``signoff sim``, commit d244d62), and the swing loop at
-fs_cold 54.27 deg with the master loads of commit dd6dc46, whose longer gates load VBP more.
+at ff_hot gave 48.03 deg and a row settling of 846 ns, and the swing loop at fs_cold 49.06 deg (``signoff
+sim``, the comparator of commit 19fd83e with these estimates, which is the design of commit 6c81ca9).
 
 Run times
 ---------

@@ -38,8 +38,8 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        within a half cycle (design notes, 'Master latch too slow for its drawn nodes'): its loads are now
        w=1 l=3 (3 um2), and the offset bench gave 6.88 mV of sigma at tt. Switches that cut the input pair from
        the master's outputs while it holds (design notes, 'Master pulled through its input pair while it
-       holds') came with other draws and 9.49 mV; the loads, which set most of the offset, are now w=1.4
-       l=4.2 (5.9 um2), and the offset bench gave 6.01 mV.
+       holds') came with other draws and 9.49 mV. Loads of 5.9 um2 gave 6.01 mV, but slowed VBP's wake and
+       the master so that the ss_cold reads lost bits, and were not kept.
      - ``offset`` bench, 30 fixed-seed mismatch samples (row offset_sigma).
    * - 3
      - Cells of 2 um2 have 8 to 9.5% current sigma. A margin read leaves a nominal cell 0.25 I_cell of margin,
@@ -145,4 +145,4 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        sigma, so most parts with 128 programmed cells would flag a good one.
      - Costs test yield
      - Follows from row 12, whose fix puts the reference back at half a cell.
-     - ``make margin-mismatch``, 30 fixed-seed samples of a column's margin read at tt and ss_cold. Its record, with the samples that missed, is in ``signoff/pending``.
+     - ``make margin-mismatch``, 30 fixed-seed samples of a column's margin read at tt and ss_cold. Its records are in the design notes: 6 of 60 samples flagged nominal cells until the master's input pair was cut from its outputs while it holds, 1 of 60 after (commit 19fd83e, ``signoff/pending``).

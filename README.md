@@ -35,34 +35,37 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3832b9e with an empty HOME. Every
-whole-circuit bench (reads, wake, sleep, sense, margin) and the wordline loop bench simulated the extracted
-column (capacitance only) with the other blocks as schematics, which the sign-off labels 'on the schematic'
-because those blocks are not drawn. Figures marked extracted come from those runs; offset and swing loop are
-block benches on schematics.
+The figures below come from `.ci/run` on a clean clone of commit 6c81ca9 with an empty HOME, read from its run
+folders. That run did not pass: at sf_hot the checkerboard read and the sense run stopped with the ngspice
+error 'time reversal in Icarus Shim VPI' at 20.0007 us, after the last word, so their figures at that corner
+are void and the rows all_bits_checkerboard, last_word and bitline_differential gave an error. Its planted
+fault runs had not ended when these figures were taken. Every whole-circuit bench (reads, wake, sleep, sense,
+margin) and the wordline loop bench simulated the extracted column (capacitance only) with the other blocks as
+schematics, which the sign-off labels 'on the schematic' because those blocks are not drawn. Figures marked
+extracted come from those runs; offset, swing loop and VWL sigma are block benches on schematics.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Checkerboard read, bits wrong | 0 | 0 | every corner | extracted column | met |
+| Checkerboard read, bits wrong | 0 | 0 | tt, ss_cold, ff_hot, fs_cold | extracted column | met there; sf_hot void (ngspice error) |
 | Second pattern read, bits wrong | 0 | 0 | every corner | extracted column | met |
-| Wake to last word (us) | at most 30 | 20.03 | every corner | extracted column | met |
-| EN to first valid word, later of two EN phases (us) | at most 8 | 5.975 | ss_cold | extracted column | met |
+| Wake to last word (us) | at most 30 | 20.04 | ss_cold | extracted column | met at four corners; sf_hot void |
+| EN to first valid word, later of two EN phases (us) | at most 8 | 5.976 | ss_cold | extracted column | met |
 | Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
-| Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.93 | tt | extracted column | met, stretch missed |
-| Sleep current of VDDA, EN low (nA) | at most 50 | 3.78 | ff_hot | extracted column | met |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 127.1 | ss_cold | extracted column | met |
-| Column differential, column bench (mV) | at least 100 | 125.7 | ss_cold | extracted column | figure met, row open (`signoff/pending`, tool) |
+| Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.69 | tt | extracted column | met, stretch missed |
+| Sleep current of VDDA, EN low (nA) | at most 50 | 6.15 | ff_hot | extracted column | met |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 131.2 | ss_cold | extracted column | met at four corners; sf_hot void |
+| Column differential, column bench (mV) | at least 100 | 125.3 | ss_cold | extracted column | figure met, row open (`signoff/pending`, tool) |
 | Margin read flags both weak cells | 1 | 1 | every corner | extracted column | met |
 | Margin read, nominal bits wrong | 0 | 0 | every corner | extracted column | met |
-| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 48.97 | fs_cold | schematic | met |
-| Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.01 | ff_hot | extracted column | met |
-| Comparator offset sigma, 30 samples (mV) | at most 10 | 6.88 | tt | schematic | met |
+| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 49.06 | fs_cold | schematic | met |
+| Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.03 | ff_hot | extracted column | met |
+| Comparator offset sigma, 30 samples (mV) | at most 10 | 9.49 | tt | schematic | met |
 | VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | schematic | met |
 
-The active current at the other corners, which the specification does not judge, was 10.79 (sf_hot) to
-13.67 uA (ff_hot, 1.98 V). The model, the sequencer's bench and reset test, the flow and the signature are not
-built yet (`signoff/pending`). The three planted circuit faults and the layout fault were each caught by their row, and the run ended
-SIGNOFF OPEN for both configurations, with only the rows of `signoff/pending` open, in 51.2 minutes.
+The active current at the other corners, which the specification does not judge, was 10.63 (sf_hot) to
+13.40 uA (ff_hot, 1.98 V). The model, the sequencer's bench and reset test, the flow and the signature are not
+built yet (`signoff/pending`). The last clean-clone run that ended green was that of commit 3832b9e (51.2
+minutes, SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open).
 
 ## Set-up and use
 
