@@ -415,8 +415,8 @@ corner; it is not traced and not mended. Every other row was met at every corner
 read right, the margin read flagged both weak cells and no nominal bit at every corner, the worst bitline
 differential was 131.2 mV (ss_cold), the active current 11.69 uA at tt, the sleep current 6.15 nA at ff_hot,
 the offset 9.49 mV, the swing loop's worst phase margin 49.06 deg (fs_cold) and the wordline loop's 48.03 deg
-(ff_hot). The spec stage took 3465 s; the planted fault runs had not ended when these figures were read from
-the run folders, so this record has no fault results and no whole-run time.
+(ff_hot). The three planted circuit faults of the read path were caught (faults 3 of 3), the column's layout fault
+too, and the run ended SIGNOFF FAIL for wilrom (exit 2) after 80.8 minutes and 480 CPU minutes.
 
 Wire estimates across the array
 -------------------------------

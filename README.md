@@ -38,8 +38,8 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
 The figures below come from `.ci/run` on a clean clone of commit 6c81ca9 with an empty HOME, read from its run
 folders. That run did not pass: at sf_hot the checkerboard read and the sense run stopped with the ngspice
 error 'time reversal in Icarus Shim VPI' at 20.0007 us, after the last word, so their figures at that corner
-are void and the rows all_bits_checkerboard, last_word and bitline_differential gave an error. Its planted
-fault runs had not ended when these figures were taken. Every whole-circuit bench (reads, wake, sleep, sense,
+are void and the rows all_bits_checkerboard, last_word and bitline_differential gave an error. The planted faults
+were each caught, and the run ended SIGNOFF FAIL for wilrom after 80.8 minutes. Every whole-circuit bench (reads, wake, sleep, sense,
 margin) and the wordline loop bench simulated the extracted column (capacitance only) with the other blocks as
 schematics, which the sign-off labels 'on the schematic' because those blocks are not drawn. Figures marked
 extracted come from those runs; offset, swing loop and VWL sigma are block benches on schematics.
