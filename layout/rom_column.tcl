@@ -314,11 +314,11 @@ proc stub {net sx sy kind ty} {
 # Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
 # converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
 # The nets in upper take the tracks above all others: the bitline row's drops reach only those. The nets in
-# guarded, the master's outputs, take a track each between two ground tracks under the upper nets, so that
-# no switched net runs beside one of them and not the other.
+# guarded, the master's outputs, take a track each between two ground tracks, guard_low and guard_high, under
+# the upper nets, so that no switched net runs beside one of them and not the other. Spanning the channel,
+# each takes a track of its own.
 proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
-    global track_y track_pitch guard_y
-    set guard_y {}
+    global track_y track_pitch
     set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
     set slots {}
     set first {}
@@ -333,17 +333,12 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] guarded \
-            [concat [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
-        if {$band eq "guarded"} {
-            if {[llength $guarded] == 0} continue
-            foreach net [concat guard $guarded guard] {
-                lappend slots {{-1e9 1e9}}
-                set y [expr {$bottom + $track_pitch * [llength $slots]}]
-                if {$net eq "guard"} {lappend guard_y $y} else {set track_y($channel,$net) $y}
-            }
-            continue
-        }
+    set shielded {}
+    if {[llength $guarded]} {
+        foreach net [concat guard_low $guarded guard_high] {lappend shielded [list $net -1e9 1e9]}
+    }
+    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
+            [concat $shielded [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
         set floor [llength $slots]
         foreach item $band {
             lassign $item net low high
@@ -532,7 +527,7 @@ pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 
 
 # ground riser from the bottom channel to the bitline channel
 rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
-foreach ty [concat [list $track_y(1,vss) $track_y(2,vss)] $guard_y [list $head_vss_low $head_vss_mid $head_vss_top]] {
+foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(2,guard_high) $head_vss_low $head_vss_mid $head_vss_top] {
     via $x_riser $ty
     lappend track_points($ty,vss) $x_riser
     lappend track_points($ty,vss) $x_left
