@@ -203,9 +203,11 @@ Corner crossings
 out: ss devices at 0 C and 1.62 V with typical passives, ff devices at 70 C and 1.62 V with low passives, ss
 devices with low resistors and capacitors (0 C, 1.62 V), and ff devices with high ones (70 C, 1.98 V). The
 column bench, with the drawn column extracted, also runs the comparator and converter. Every block worked at
-every crossing (commit d244d62, ``signoff sim`` on ``signoff/records/crossings.toml``; the first record, on
-commit bd98d22, gave the same picture). This record was made with the master loads at w=1.4 l=4.2, since
-taken back to w=1 l=3 (Master pulled through its input pair while it holds); it has not been rerun with them.
+every crossing (commit 09128f1, master loads at w=1 l=3, ``make crossings``, which is ``signoff sim`` on
+``signoff/records/crossings.toml``). The records before it, on commit bd98d22 and on commit d244d62 (master
+loads at w=1.4 l=4.2, since taken back), gave the same picture; at d244d62 the worst swing loop margins were
+60.7, 58.7, 60.4 and 56.5 deg in the order of the table, so the shorter loads cost the boosted loop 4 to 6 deg
+here, as they did at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -217,28 +219,28 @@ taken back to w=1 l=3 (Master pulled through its input pair while it holds); it 
      - Column, worst differential (mV)
      - Column, bits wrong
    * - ss, 0 C, 1.62 V, typical passives
-     - 60.7
+     - 56.1
      - 67.7
-     - 819
+     - 816
      - 125.4
      - 0
    * - ff, 70 C, 1.62 V, low passives
-     - 58.7
+     - 53.8
      - 56.0
      - 841
-     - 140.2
+     - 140.4
      - 0
    * - ss, 0 C, 1.62 V, low passives
-     - 60.4
+     - 56.0
      - 67.7
-     - 818
-     - 125.4
+     - 814
+     - 125.3
      - 0
    * - ff, 70 C, 1.98 V, high passives
-     - 56.5
+     - 51.0
      - 48.0
-     - 846
-     - 152.7
+     - 848
+     - 152.9
      - 0
 
 The wordline settling misses the plan's 300 ns at every crossing, as it does at the five corners
@@ -262,12 +264,12 @@ First sign-off with the drawn column
 ------------------------------------
 
 The first ``.ci/run`` with the drawn column in every whole-circuit bench (clean clone of commit bd98d22) did not
-pass, and these failures are not mended yet:
+pass. It met these failures, mended as told below:
 
 - At ss_cold the read and sense runs met ngspice errors 'time reversal in Icarus Shim VPI' just after several
   clock edges, so their figures at that corner were voided. The same checkerboard read at
   ss_cold with the schematic column ran without the error and read every bit right (``signoff sim`` with
-  ``--schematic``, commit bd98d22).
+  ``--schematic``, commit bd98d22). Cause and fix: Co-simulation time reversal, below.
 - At sf_hot word 1 of both patterns came out as a copy of word 0, word 3 of the second pattern kept one bit of
   word 2 and its word 4 lost its five ones. The replica swing at the first sense edge was 391 mV at sf_hot and
   412 mV at ss_cold against 270 mV at tt, so VBP had not settled for the first reads. The drawn column adds
@@ -408,15 +410,38 @@ Sign-off with the switched master
 
 ``.ci/run`` on a clean clone of commit 6c81ca9 (switches and guarded tracks, master loads at w=1 l=3, the wire
 estimates of commit d244d62) did not pass. At sf_hot the checkerboard read and the sense run stopped with the
-ngspice error 'time reversal in Icarus Shim VPI' at 20.0007 us, after the last word had been captured, so the
-sign-off voided their figures and gave an error on all_bits_checkerboard, last_word and bitline_differential.
-It is the co-simulation error met at ss_cold in the first sign-off with the drawn column, here at another
-corner; it is not traced and not mended. Every other row was met at every corner: both patterns elsewhere
+ngspice error 'time reversal in Icarus Shim VPI' at 20.007 us, at the clock edge that captures the last word,
+so the sign-off voided their figures and gave an error on all_bits_checkerboard, last_word and
+bitline_differential. It is the co-simulation error met at ss_cold in the first sign-off with the drawn column,
+here at another corner; its cause and fix are in the next section. Every other row was met at every corner: both patterns elsewhere
 read right, the margin read flagged both weak cells and no nominal bit at every corner, the worst bitline
 differential was 131.2 mV (ss_cold), the active current 11.69 uA at tt, the sleep current 6.15 nA at ff_hot,
 the offset 9.49 mV, the swing loop's worst phase margin 49.06 deg (fs_cold) and the wordline loop's 48.03 deg
 (ff_hot). The three planted circuit faults of the read path were caught (faults 3 of 3), the column's layout fault
 too, and the run ended SIGNOFF FAIL for wilrom (exit 2) after 80.8 minutes and 480 CPU minutes.
+
+Co-simulation time reversal
+---------------------------
+
+Cause. d_cosim advances Icarus at each analog step that has converged. When Icarus gives an output (the
+sequencer's outputs change at every clock edge) more than the model's ``delay`` (1 ns by default) before the
+end of the step, d_cosim sets a breakpoint just after the output and ngspice takes the step again to there.
+When that retry fails to converge or is rejected for its error, ngspice cuts the step to an eighth, which can
+land before the clock edge that Icarus has already run; Icarus cannot go back, and the shim prints 'time
+reversal' when the gap is more than one tick (1 ps, the RTL's time precision). With a 2 ns step limit a step
+can end up to 2 ns after a clock edge, so the truncation comes at many edges and the failed retry now and then.
+At sf_hot the step ended 9.6 ps before the clock event at 20.007044 us (``XSPICE time is behind vtime`` in the
+log). The runs are deterministic: the sense deck of that run, rerun by hand from its folder, gave the same
+error at the same time.
+
+Fix. benches/whole_circuit.inc gives the sequencer a clock-to-output delay of 3 ns (``delay=3n``), longer
+than the 2 ns step limit of every deck that includes it, so an output never comes more than ``delay`` before
+the end of a step and no step is truncated for it. The same sense deck with only that change ran to the end
+without the error, and its worst differential moved from 146.63 to 146.77 mV (sf_hot, by hand in a scratch
+copy of the run folder of the clean-clone run of commit 6c81ca9). tests/test_benches.py checks that every deck
+that includes whole_circuit.inc keeps its step limit below the delay. The boundary cells' adc_bridge adds 1 ns,
+so the sequencer's outputs now come about 4 ns after CLK crosses half the supply; the read path's timing is set
+by the 1 us clock and moves by that much.
 
 Wire estimates across the array
 -------------------------------
