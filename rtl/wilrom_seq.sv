@@ -12,7 +12,8 @@ module wilrom_seq (
   output logic [15:0] DATA,
   output logic [3:0]  ADDR,
   output logic        VALID,
-  output logic        DONE
+  output logic        DONE,
+  output logic [15:0] SIG
 );
 
   logic        en_meta;
@@ -22,6 +23,15 @@ module wilrom_seq (
   logic        started;
   logic        capture;
   logic [15:0] sel_next;
+
+  // crc-16, polynomial 0x1021, word taken msb first
+  function automatic logic [15:0] crc_fold(input logic [15:0] crc, input logic [15:0] word);
+    logic [15:0] next;
+    next = crc;
+    for (int bit_index = 15; bit_index >= 0; bit_index--)
+      next = {next[14:0], 1'b0} ^ ((next[15] ^ word[bit_index]) ? 16'h1021 : 16'h0000);
+    return next;
+  endfunction
 
   // the analog path wakes on the raw enable, before the synchronizer has caught up
   assign ANA_EN = EN & ~DONE;
@@ -44,14 +54,18 @@ module wilrom_seq (
       ADDR        <= '0;
       VALID       <= 1'b0;
       DONE        <= 1'b0;
+      SIG         <= '0;
     end else begin
       // enable synchronizer
       en_meta <= 1'b1;
       en_sync <= en_meta;
 
-      // test mode is taken as the synchronized enable rises
-      if (en_meta && !en_sync)
+      // test mode is taken and the signature preset as the synchronized enable rises. SIG carries the
+      // running crc during the read and holds the signature of the 16 words from DONE on
+      if (en_meta && !en_sync) begin
         margin_read <= TEST;
+        SIG         <= 16'hFFFF;
+      end
 
       // row select and margin row
       armed   <= en_sync;
@@ -64,6 +78,7 @@ module wilrom_seq (
       VALID   <= capture;
       if (capture) begin
         DATA <= DOUT;
+        SIG  <= crc_fold(SIG, DOUT);
         if (VALID)
           ADDR <= ADDR + 4'd1;
       end

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+cd "$(dirname "$0")/.."
+out="${SIGNOFF_DIR:-build/logic}"
+mkdir -p "$out"
+status=0
+
+# the design on its own, with every warning
+if ! iverilog -g2012 -Wall -o "$out/wilrom_seq.vvp" rtl/wilrom_seq.sv; then
+  echo "run.sh: rtl/wilrom_seq.sv does not compile" >&2
+  exit 1
+fi
+
+run_bench() {
+  local bench=$1 figure=$2
+  local log="$out/$bench.log"
+
+  if ! iverilog -g2012 -Wall -o "$out/$bench.vvp" rtl/wilrom_seq.sv "logic/$bench.sv"; then
+    echo "run.sh: logic/$bench.sv does not compile" >&2
+    status=1
+    return
+  fi
+
+  if ! vvp -n "$out/$bench.vvp" > "$log" 2>&1; then
+    cat "$log"
+    echo "run.sh: $bench stopped with an error" >&2
+    status=1
+    return
+  fi
+  cat "$log"
+
+  # vvp keeps a zero exit status after most run-time errors, so its messages are looked for as well
+  if grep -Eq '(^|: )(ERROR|FATAL|Error|error|internal error|sorry)\b' "$log"; then
+    echo "run.sh: $bench reported an error" >&2
+    status=1
+  fi
+  if [ "$(grep -Ec "^$figure = [0-9]+\$" "$log")" != 1 ]; then
+    echo "run.sh: $bench did not print exactly one '$figure = ' line" >&2
+    status=1
+  fi
+}
+
+run_bench wilrom_seq_tb failures
+run_bench wilrom_seq_reset unknown_outputs
+
+exit "$status"

@@ -30,7 +30,7 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
  CLK ─┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──► rom_core: 16 x rom_column
  TEST ┘        ▲                                              (cells, reference slice,
                └────────────── DOUT[15:0] ─────────────────   precharge, comparator, converter)
- wilrom_seq ──► DATA[15:0], ADDR[3:0], VALID, DONE
+ wilrom_seq ──► DATA[15:0], ADDR[3:0], VALID, DONE, SIG[15:0]
 ```
 
 ## Results
@@ -77,6 +77,7 @@ and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only
 | `make read` | Builds the sequencer and the array netlists and runs one wake and read of the checkerboard at tt, printing the 16 words. |
 | `make test` | Builds everything, draws the column, runs the Python tests and `signoff run` on `signoff/rom_column.toml` and `signoff/wilrom.toml` at every corner. This is what CI runs through `.ci/run`. |
 | `make layout` | Draws the column into `build/layout/rom_column.gds` and fails unless Magic's DRC finds no error. `make layout-image` renders `doc/rom_column_layout.png`. |
+| `logic/run.sh` | Compiles the sequencer with its self-checking testbench and its reset test in Icarus (into `$SIGNOFF_DIR`, else `build/logic`), runs them and prints `failures = N` and `unknown_outputs = N`. It fails when a compile or a run fails or a figure is missing. |
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
 | `make margin-mismatch` | 30 fixed-seed mismatch samples of one column's margin read at tt and ss_cold (record, outside CI). |
 | `make crossings` | The swing loop, wordline loop and column benches at the corner crossings that the five corners leave out (record, outside CI). |
@@ -90,6 +91,7 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block |
 | `rtl/wilrom_seq.sv` | Wake-up read sequencer |
+| `logic/` | Icarus testbench and reset test of the sequencer, and their runner |
 | `tools/write_core.py` | Writes the array level `rom_core` from a pattern file |
 | `layout/rom_column.tcl` | Magic script that draws the column |
 | `tools/render_layout.py` | Renders the layout picture |
