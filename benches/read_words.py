@@ -1,9 +1,11 @@
 """Reads the sequencer's outputs from the VCD that ngspice's eprvcd wrote and scores the words against a pattern.
 
 For a read it prints bit_errors, and first_word_us and last_word_us (from EN rising to the word on DATA with
-VALID high) where those words came out. With --wakes it scores word 0 of every wake in the trace, and with
---weak the margin read of a pattern whose named programmed cells are drawn narrow: weak_flagged is 1 only when
-every one of them reads 0, and nominal_errors counts the other bits that are wrong.
+VALID high) where those words came out. With --signature it also prints signature_errors, 0 when SIG at the
+first falling CLK edge with DONE high is the CRC-16 of the pattern and 1 otherwise. With --wakes it scores word 0
+of every wake in the trace, and with --weak the margin read of a pattern whose named programmed cells are drawn
+narrow: weak_flagged is 1 only when every one of them reads 0, and nominal_errors counts the other bits that are
+wrong.
 """
 
 import argparse
@@ -15,6 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from pattern import BITS, WORDS, PatternError, read_pattern  # noqa: E402
 
 NEEDED = ["en", "clk", "valid", *(f"addr{bit}" for bit in range(4)), *(f"data{bit}" for bit in range(BITS))]
+SIGNATURE = ["clk", "done", *(f"sig{bit}" for bit in range(BITS))]
+POLYNOMIAL = 0x1021
 
 
 class TraceError(ValueError):
@@ -105,6 +109,39 @@ def read_words(changes):
     return wakes
 
 
+def crc16(words, width=BITS):
+    """CRC-16 with polynomial 0x1021 and initial value 0xFFFF, each word shifted in from its top bit, no final
+    inversion."""
+    crc = 0xFFFF
+    for word in words:
+        for position in reversed(range(width)):
+            feedback = ((crc >> 15) ^ (word >> position)) & 1
+            crc = (crc << 1) & 0xFFFF
+            if feedback:
+                crc ^= POLYNOMIAL
+    return crc
+
+
+def read_signature(changes):
+    """SIG as it stood at the first falling CLK edge with DONE high; None when DONE never rose or a bit of SIG
+    was x or z there."""
+    missing = [name for name in SIGNATURE if name not in changes]
+    if missing:
+        raise TraceError(f"the VCD lacks {', '.join(missing)}")
+    state = {name: "x" for name in SIGNATURE}
+    pointer = {name: 0 for name in SIGNATURE}
+    for time in sorted({time for name in SIGNATURE for time, _ in changes[name]}):
+        before = state["clk"]
+        for name in SIGNATURE:
+            trace = changes[name]
+            while pointer[name] < len(trace) and trace[pointer[name]][0] == time:
+                state[name] = trace[pointer[name]][1]
+                pointer[name] += 1
+        if before == "1" and state["clk"] == "0" and state["done"] == "1":
+            return _value([state[f"sig{bit}"] for bit in range(BITS)])
+    return None
+
+
 def _value(bits):
     if any(bit not in "01" for bit in bits):
         return None
@@ -137,13 +174,16 @@ def main(argv=None):
     parser.add_argument("pattern")
     parser.add_argument("--vcd", default=None, help="default: wilrom_seq.vcd in $SIGNOFF_DIR")
     parser.add_argument("--wakes", type=int, default=1, help="wakes expected in the trace")
+    parser.add_argument("--signature", action="store_true", help="score SIG against the CRC-16 of the pattern")
     parser.add_argument("--weak", nargs=2, type=int, action="append", metavar=("ROW", "COLUMN"),
                         help="a cell drawn narrow, which the margin read must flag; may be given for several cells")
     options = parser.parse_args(argv)
     vcd = Path(options.vcd or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wilrom_seq.vcd")
     try:
         pattern = read_pattern(options.pattern)
-        wakes = read_words(parse_vcd(vcd.read_text()))
+        changes = parse_vcd(vcd.read_text())
+        wakes = read_words(changes)
+        signature = read_signature(changes) if options.signature else None
     except (OSError, PatternError, TraceError) as error:
         print(f"read_words: {vcd}: {error}", file=sys.stderr)
         return 1
@@ -192,6 +232,11 @@ def main(argv=None):
         return 0
 
     print(f"bit_errors = {score(words, pattern)}")
+    if options.signature:
+        expected = crc16(pattern)
+        shown = "none" if signature is None else f"0x{signature:04X}"
+        print(f"signature {shown} read, 0x{expected:04X} expected")
+        print(f"signature_errors = {int(signature != expected)}")
     times = {address: time for time, address, _ in words}
     if 0 in times:
         print(f"first_word_us = {(times[0] - en_rise) * 1e6:.4f}")

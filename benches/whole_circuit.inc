@@ -64,7 +64,7 @@ xcore ibias ana_en boost clk_pad margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 * sequencer in Icarus
 atologic [en_pad clk_pad test_pad dout15_pad dout14_pad dout13_pad dout12_pad dout11_pad dout10_pad dout9_pad dout8_pad dout7_pad dout6_pad dout5_pad dout4_pad dout3_pad dout2_pad dout1_pad dout0_pad] [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic
 asequencer [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
-+ [sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d margin_d ana_en_d boost_d data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0 valid done] wilrom_seq
++ [sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d margin_d ana_en_d boost_d data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0 valid done sig15 sig14 sig13 sig12 sig11 sig10 sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0] wilrom_seq
 * delay=3n: the clock-to-output delay of the sequencer, kept longer than the 2 ns step limit of every
 * deck that includes this file, so that ngspice never has to cut back a step that Icarus has already run
 * past (d_cosim truncates the step when an output comes more than delay before the step's end, and a

@@ -8,10 +8,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import read_words  # noqa: E402
 
 CHECKERBOARD = ROOT / "tests" / "cases" / "checkerboard.hex"
-SIGNALS = ["en", "clk", "valid", "done", *(f"addr{bit}" for bit in range(4)), *(f"data{bit}" for bit in range(16))]
+SIGNALS = ["en", "clk", "valid", "done", *(f"addr{bit}" for bit in range(4)), *(f"data{bit}" for bit in range(16)),
+           *(f"sig{bit}" for bit in range(16))]
 
 
-def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None):
+def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None, signature=None):
     """A VCD as eprvcd writes it: EN rises wakes[i] ns after the start, words come out from an edge on."""
     codes = {name: chr(33 + index) for index, name in enumerate(SIGNALS)}
     events = {}
@@ -32,6 +33,10 @@ def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None):
                 put(edge, f"data{bit}", (word >> bit) & 1)
         done = first_edge + (first_word_edge - 1 + len(words[number])) * period_ns + 1
         put(done, "valid", 0)
+        if signature is not None:
+            put(done, "done", 1)
+            for bit in range(16):
+                put(done, f"sig{bit}", (signature >> bit) & 1)
         end = done + 2 * period_ns
         if number + 1 < len(wakes):
             put(wakes[number + 1] - (en_low_ns or 2000), "en", 0)
@@ -195,3 +200,55 @@ def test_trace_without_data_fails(tmp_path):
 
 def test_wrong_number_of_wakes_fails(tmp_path):
     assert run(tmp_path, trace([970], [CHECKER]), "--wakes", "2") == 1
+
+
+def crc_low_bit_first(words):
+    crc = 0xFFFF
+    for word in words:
+        for position in range(16):
+            feedback = ((crc >> 15) ^ (word >> position)) & 1
+            crc = (crc << 1) & 0xFFFF
+            if feedback:
+                crc ^= 0x1021
+    return crc
+
+
+def test_crc_of_the_check_string():
+    # check value of this CRC (polynomial 0x1021, initial 0xFFFF, no reflection) over the ASCII "123456789"
+    assert read_words.crc16(b"123456789", width=8) == 0x29B1
+
+
+def test_crc_of_words_equals_crc_of_their_bytes():
+    assert read_words.crc16([0x3132, 0x3334, 0x3536, 0x3738]) == read_words.crc16(b"12345678", width=8)
+
+
+def test_right_signature_scores_zero(tmp_path, capsys):
+    assert run(tmp_path, trace([970], [CHECKER], signature=read_words.crc16(CHECKER)), "--signature") == 0
+    result = figures(capsys)
+    assert result["signature_errors"] == 0
+    assert result["bit_errors"] == 0
+
+
+def test_signature_in_swapped_bit_order_is_wrong(tmp_path, capsys):
+    swapped = crc_low_bit_first(CHECKER)
+    assert swapped != read_words.crc16(CHECKER)
+    assert run(tmp_path, trace([970], [CHECKER], signature=swapped), "--signature") == 0
+    assert figures(capsys)["signature_errors"] == 1
+
+
+def test_signature_one_bit_off_is_wrong(tmp_path, capsys):
+    assert run(tmp_path, trace([970], [CHECKER], signature=read_words.crc16(CHECKER) ^ 0x0100), "--signature") == 0
+    assert figures(capsys)["signature_errors"] == 1
+
+
+def test_signature_never_shown_is_wrong(tmp_path, capsys):
+    assert run(tmp_path, trace([970], [CHECKER]), "--signature") == 0
+    assert figures(capsys)["signature_errors"] == 1
+
+
+def test_trace_without_sig_fails(tmp_path, capsys):
+    code = chr(33 + SIGNALS.index("sig4"))
+    text = trace([970], [CHECKER], signature=read_words.crc16(CHECKER))
+    text = "\n".join(line for line in text.splitlines() if "sig4 " not in line and line not in (f"0{code}", f"1{code}"))
+    assert run(tmp_path, text, "--signature") == 1
+    assert "lacks sig4" in capsys.readouterr().err
