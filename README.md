@@ -69,8 +69,8 @@ minutes, SIGNOFF OPEN for both configurations with only the rows of `signoff/pen
 
 ## Set-up and use
 
-The project needs the `signoff` command on the machine, with ngspice, Icarus Verilog, Magic, netgen, KLayout
-and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
+The project needs the `signoff` command on the machine, with ngspice, Icarus Verilog, Magic, netgen, KLayout,
+Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -79,9 +79,10 @@ and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only
 | `make layout` | Draws the column into `build/layout/rom_column.gds` and fails unless Magic's DRC finds no error. `make layout-image` renders `doc/rom_column_layout.png`. |
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
 | `make margin-mismatch` | 30 fixed-seed mismatch samples of one column's margin read at tt and ss_cold (record, outside CI). |
+| `flow/run.sh` | Runs the sequencer through the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, two threads) into `$SIGNOFF_DIR` or `build/flow`, and prints the worst setup and hold slack, the routing violations, the derate and the total power at the fast corner. |
 | `make crossings` | The swing loop, wordline loop and column benches at the corner crossings that the five corners leave out (record, outside CI). |
 
-The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs them in
+The Python scripts need numpy, scipy, matplotlib, pytest and PyYAML, which the flow scripts read their variables with (`requirements.txt`). `.ci/run` installs them in
 `build/venv`.
 
 ## Layout of the repository
@@ -92,6 +93,7 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 | `rtl/wilrom_seq.sv` | Wake-up read sequencer |
 | `tools/write_core.py` | Writes the array level `rom_core` from a pattern file |
 | `layout/rom_column.tcl` | Magic script that draws the column |
+| `flow/` | Flow configuration, SDC, hooks, runner and figure extraction of the sequencer |
 | `tools/render_layout.py` | Renders the layout picture |
 | `benches/` | ngspice benches and the script that scores the words read |
 | `tests/` | Python tests, the patterns and the planted faults in `tests/cases/` |
