@@ -69,8 +69,8 @@ minutes, SIGNOFF OPEN for both configurations with only the rows of `signoff/pen
 
 ## Set-up and use
 
-The project needs the `signoff` command on the machine, with ngspice, Icarus Verilog, Magic, netgen, KLayout
-and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
+The project needs the `signoff` command on the machine, with ngspice, Icarus Verilog, Magic, netgen, KLayout,
+Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
@@ -80,9 +80,10 @@ and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only
 | `logic/run.sh` | Compiles the sequencer with its self-checking testbench and its reset test in Icarus (into `$SIGNOFF_DIR`, else `build/logic`), runs them and prints `failures = N` and `unknown_outputs = N`. It fails when a compile or a run fails or a figure is missing. |
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
 | `make margin-mismatch` | 30 fixed-seed mismatch samples of one column's margin read at tt and ss_cold (record, outside CI). |
+| `flow/run.sh` | Runs the sequencer through the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, two threads) into `$SIGNOFF_DIR` or `build/flow`, and prints the worst setup and hold slack, the routing violations, the derate and the total power at the fast corner. |
 | `make crossings` | The swing loop, wordline loop and column benches at the corner crossings that the five corners leave out (record, outside CI). |
 
-The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs them in
+The Python scripts need numpy, scipy, matplotlib, pytest and PyYAML, which the flow scripts read their variables with (`requirements.txt`). `.ci/run` installs them in
 `build/venv`.
 
 ## Layout of the repository
@@ -94,6 +95,7 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 | `logic/` | Icarus testbench and reset test of the sequencer, and their runner |
 | `tools/write_core.py` | Writes the array level `rom_core` from a pattern file |
 | `layout/rom_column.tcl` | Magic script that draws the column |
+| `flow/` | Flow configuration, SDC, hooks, runner and figure extraction of the sequencer |
 | `tools/render_layout.py` | Renders the layout picture |
 | `benches/` | ngspice benches and the script that scores the words read |
 | `tests/` | Python tests, the patterns and the planted faults in `tests/cases/` |
