@@ -8,15 +8,17 @@ root=$PWD
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
 threads=${FLOW_THREADS:-2}
 
-# the flow's own helpers read YAML with the first python3 on the path
-python3 -c "import yaml" || { echo "flow: python3 has no yaml module" >&2; exit 1; }
-
 # fresh run
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-mkdir -p "$work"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/bin"
+mkdir -p "$work/bin"
+
+# the flow's own helpers read YAML with the first python3 on the path, which in CI is the project's venv
+# without it, so the system python that the tools themselves run goes first for the flow only
+ln -s /usr/bin/python3 "$work/bin/python3"
+PATH="$work/bin:$PATH" python3 -c "import yaml" || { echo "flow: /usr/bin/python3 has no yaml module" >&2; exit 1; }
 
 start=$(date +%s)
-if ! make -C "$FLOW_HOME" \
+if ! PATH="$work/bin:$PATH" make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_HOME="$FLOW_HOME" \
     WORK_HOME="$work" \

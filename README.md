@@ -83,8 +83,8 @@ Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PD
 | `flow/run.sh` | Runs the sequencer through the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, two threads) into `$SIGNOFF_DIR` or `build/flow`, and prints the worst setup and hold slack, the routing violations, the derate and the total power at the fast corner. |
 | `make crossings` | The swing loop, wordline loop and column benches at the corner crossings that the five corners leave out (record, outside CI). |
 
-The Python scripts need numpy, scipy, matplotlib, pytest and PyYAML, which the flow scripts read their variables with (`requirements.txt`). `.ci/run` installs them in
-`build/venv`.
+The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs them in
+`build/venv`. The flow scripts' own helpers run on the system's `/usr/bin/python3`, which must have PyYAML.
 
 ## Layout of the repository
 
