@@ -63,9 +63,14 @@ extracted come from those runs; offset, swing loop and VWL sigma are block bench
 | VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | schematic | met |
 
 The active current at the other corners, which the specification does not judge, was 10.63 (sf_hot) to
-13.40 uA (ff_hot, 1.98 V). The model, the sequencer's bench and reset test, the flow and the signature are not
+13.40 uA (ff_hot, 1.98 V). The sequencer's bench and reset test, the flow and the signature are not
 built yet (`signoff/pending`). The last clean-clone run that ended green was that of commit 3832b9e (51.2
 minutes, SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open).
+
+The model bench (`doc/model.md`) was run at the five corners with `signoff sim` on the commit that added it.
+It agrees with the drawn column within 4.3% (ff_hot, limit 15%), and its bit-error rate estimate is at most
+10^-4088 (ff_hot). Its figure for margin reads that flag a nominal cell is 0.06% of parts at tt but 0.54% at
+ss_cold and 0.17% at fs_cold, above the budget of 0.1% (`signoff/pending`).
 
 ## Set-up and use
 
@@ -96,6 +101,7 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 | `layout/rom_column.tcl` | Magic script that draws the column |
 | `tools/render_layout.py` | Renders the layout picture |
 | `benches/` | ngspice benches and the script that scores the words read |
+| `model/` | Behavioural model of the read, its block benches and the model bench's runner (`doc/model.md`) |
 | `tests/` | Python tests, the patterns and the planted faults in `tests/cases/` |
 | `signoff/` | Sign-off configurations of the read path and the drawn column, the locked limits and the list of open items (`signoff/pending`) |
 | `signoff/records/` | Configurations of the records made outside CI (crossings, margin mismatch) |
