@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -107,3 +108,39 @@ def test_runner_fails_outside_signoff():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
+
+
+# the block benches repeat the column's device sizes, so a resized cell or reference must be resized there too
+DEVICE = re.compile(r"^(x\w+?)\d*\s.*\bsky130_fd_pr__nfet_01v8\s+w=(\S+)\s+l=(\S+)", re.MULTILINE)
+
+
+def geometry(path, prefixes):
+    found = {}
+    for name, width, length in DEVICE.findall(path.read_text()):
+        for prefix, role in prefixes.items():
+            if name == prefix:
+                found.setdefault(role, set()).add((float(width), float(length)))
+    return found
+
+
+COLUMN_ROLES = {"xcell": "cell", "xref": "reference", "xmar": "margin"}
+BENCH_ROLES = {"xcell": "cell", "xref": "reference", "xmargin": "margin"}
+
+
+def test_column_geometry_is_read():
+    column = geometry(ROOT / "cells" / "rom_column.spice", COLUMN_ROLES)
+    assert column == {"cell": {(1.0, 6.0)}, "reference": {(1.0, 13.2)}, "margin": {(0.74, 20.0)}}
+
+
+@pytest.mark.parametrize("deck", ["cell_current.sp", "cell_mismatch.sp"])
+def test_block_benches_keep_the_column_geometry(deck):
+    column = geometry(ROOT / "cells" / "rom_column.spice", COLUMN_ROLES)
+    assert geometry(ROOT / "model" / deck, BENCH_ROLES) == column
+
+
+def test_a_resized_reference_is_seen(tmp_path):
+    text = (ROOT / "model" / "cell_current.sp").read_text().replace("w=1 l=13.2", "w=1 l=6")
+    copy = tmp_path / "cell_current.sp"
+    copy.write_text(text)
+    column = geometry(ROOT / "cells" / "rom_column.spice", COLUMN_ROLES)
+    assert geometry(copy, BENCH_ROLES) != column
