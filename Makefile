@@ -3,7 +3,7 @@ PYTHON_EXE ?= $(PYTHON)
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores layout layout-image read test crossings margin-mismatch wordline-mismatch clean
+.PHONY: all rtl cores layout layout-image read test crossings margin-mismatch wordline-mismatch datasheet datasheet-benches clean
 
 all: rtl cores layout
 
@@ -55,6 +55,16 @@ margin-mismatch: all
 # 30 fixed-seed mismatch samples of the wordline level at tt, the row wordline_level_sigma
 wordline-mismatch: all
 	signoff sim signoff/wilrom.toml wordline_level --corner tt --samples 30 -j 2 --out build/signoff/wordline_mismatch
+
+# datasheet table and plots from one sign-off run (RUN, a build/signoff folder) and the waveform benches at tt
+RUN ?= build/signoff
+RUN_COMMIT ?= $(shell git -C $(RUN) rev-parse HEAD)
+
+datasheet-benches: all
+	signoff sim signoff/records/datasheet.toml datasheet_column datasheet_wake --corner tt -j 2 --out build/datasheet/sim
+
+datasheet: datasheet-benches
+	$(PYTHON) tools/datasheet.py $(RUN) --commit "$(RUN_COMMIT)" --waveforms build/datasheet/sim --waveform-commit "$(shell git describe --always --dirty --abbrev=7)"
 
 clean:
 	rm -rf build spec
