@@ -59,12 +59,14 @@ wordline-mismatch: all
 # datasheet table and plots from one sign-off run (RUN, a build/signoff folder) and the waveform benches at tt
 RUN ?= build/signoff
 RUN_COMMIT ?= $(shell git -C $(RUN) rev-parse HEAD)
+# signoff sim folders for benches that the run lacks, as FOLDER=COMMIT words
+EXTRA ?=
 
 datasheet-benches: all
 	signoff sim signoff/records/datasheet.toml datasheet_column datasheet_wake --corner tt -j 2 --out build/datasheet/sim
 
 datasheet: datasheet-benches
-	$(PYTHON) tools/datasheet.py $(RUN) --commit "$(RUN_COMMIT)" --waveforms build/datasheet/sim --waveform-commit "$(shell git describe --always --dirty --abbrev=7)"
+	$(PYTHON) tools/datasheet.py $(RUN) --commit "$(RUN_COMMIT)" $(foreach extra,$(EXTRA),--extra $(extra)) --waveforms build/datasheet/sim --waveform-commit "$(shell git describe --always --dirty --abbrev=7)"
 
 clean:
 	rm -rf build spec
