@@ -203,7 +203,7 @@ def table_rows(run, extras=()):
         extra_values = [(extra, read_values(Path(extra.folder) / "spec" / "values.csv"))
                         for extra in extras] if config_name == "wilrom" else []
         for row in rows:
-            entries, source_run, status = values.get(row["name"], []), run, statuses.get(row["name"], "not in the report")
+            entries, source_run, status = values.get(row["name"], []), run, statuses.get(row["name"])
             if not entries:
                 for extra, found_values in extra_values:
                     if found_values.get(row["name"]):
@@ -211,6 +211,10 @@ def table_rows(run, extras=()):
                         status = "within the limit" if within(row, entries) else "outside the limit"
                         status += " (signoff sim, not judged)"
                         break
+            if status is None and entries and row.get("stretch"):
+                status = "stretch, met" if within(row, entries) else "stretch, missed"
+            elif status is None:
+                status = "not in the report" if entries else "not in the run"
             found = summarize(row, entries)
             units = {entry[2] for entry in entries}
             if len(units) > 1 or (units and units != {row.get("unit", "")}):
@@ -227,7 +231,7 @@ def table_rows(run, extras=()):
                 row["name"],
                 limit_text(row),
                 number(found["min"]),
-                number(found["typ"]),
+                number(found["typ"]) if "tt" in expected_corners(row) else "not at tt",
                 number(found["max"]),
                 row.get("unit", ""),
                 source_of(row, benches, drawn, found["netlists"]),
@@ -334,7 +338,7 @@ def write_figures(runs, path, run_text):
             notes.append("no value in the runs")
         if len(corners) < len(CORNERS):
             notes.append("at " + ", ".join(corners) + " only")
-        lines.append([about, f"{bench}.{name}", number(min(numbers) if numbers else None), number(found.get("tt", (None,))[0]),
+        lines.append([about, f"{bench}.{name}", number(min(numbers) if numbers else None), number(found["tt"][0]) if "tt" in found else "not at tt",
                       number(max(numbers) if numbers else None), unit, source, ", ".join(commits), "; ".join(notes)])
     titles = ["Parameter", "Figure", "Min", "Typ (tt)", "Max", "Unit", "Source", "Run", "Note"]
     write_list_table(path, "Further figures, read from the run logs", run_text, "32 18 6 6 6 5 10 7 10", [titles, *lines])
@@ -377,8 +381,8 @@ def save(figure, path):
 
 def plot_differential(run, run_text, path):
     series = []
-    for config_name, row_name, label in (("wilrom", "bitline_differential", "sense bench, worst bit of 16 columns"),
-                                         ("rom_column", "column_differential", "column bench, worst of 32 reads")):
+    for config_name, row_name, label in (("wilrom", "bitline_differential", "sense bench, whole circuit"),
+                                         ("rom_column", "column_differential", "column bench")):
         rows, _, _ = load_config(CONFIGS[config_name])
         row = next(row for row in rows if row["name"] == row_name)
         entries = read_values(Path(run) / config_name / "spec" / "values.csv").get(row_name, [])

@@ -1,0 +1,352 @@
+wilrom datasheet
+================
+
+wilrom is the read path of a 256-bit mask-programmed trim ROM for SKY130, organised as 16 words of 16 bits. On
+every wake it reads the 16 words in order, hands each one to the chip's trim registers with its address, and
+then presents a 16-bit signature of what it read. It is meant for a power-gated biosensor chip, so it is built
+for a short wake and a small sleep current rather than for speed.
+
+The analog path is subthreshold source-coupled logic (STSCL) biased from one 50 nA master current, so its speed
+and its current follow that current. Each bit is a NOR column of 16 cells on a bitline (BL) with its own
+reference bitline (RBL), whose device in each row carries half a cell's current. A latched STSCL comparator
+decides each bit at the sense edge, and a clocked converter brings it to CMOS levels. A replica of the cell
+sets the wordline level, so the cell current tracks the bias. The pattern is programmed by the source
+contacts of the cells. The sequencer (``wilrom_seq``) is synthesised to sky130_fd_sc_hd.
+
+Block diagram
+-------------
+
+::
+
+    IBIAS ──► bias ──VBN──────────────► tails of every STSCL gate
+               │ ├─ISW──► swing_ctrl ──VBP──► loads of every STSCL gate
+               │ └─IREP─► wl_level ──VWL──► wl_driver x17 ──WL[15:0], MWL──┐
+    EN ──┐                                                                ▼
+    CLK ─┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──► rom_core: 16 x rom_column
+    TEST ┘        ▲                                              (cells, reference slice,
+                  └────────────── DOUT[15:0] ─────────────────   precharge, comparator, converter)
+    wilrom_seq ──► DATA[15:0], ADDR[3:0], VALID, SIG[15:0], DONE
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - EN
+     - input
+     - High wakes the macro and starts one read of the 16 words. Low is sleep and resets the sequencer
+       asynchronously.
+   * - CLK
+     - input
+     - Read clock, 1 MHz, 50% duty cycle.
+   * - TEST
+     - input
+     - High selects the margin read. It is sampled once during the wake.
+   * - IBIAS
+     - input
+     - Master bias, 50 nA sunk into a diode-connected nfet to VSS. It flows in sleep as well.
+   * - DATA[15:0]
+     - output
+     - Word ADDR while VALID is high.
+   * - ADDR[3:0]
+     - output
+     - Index of the word on DATA.
+   * - VALID
+     - output
+     - High for one clock cycle per word, words 0 to 15 in order.
+   * - SIG[15:0]
+     - output
+     - Signature of the 16 words, valid while DONE is high.
+   * - DONE
+     - output
+     - High after word 15 until EN falls. The analog path is off while DONE is high.
+   * - VDDA
+     - supply
+     - Analog path and array.
+   * - VDDD
+     - supply
+     - Sequencer and the standard cells at the analog boundary.
+   * - VSS
+     - supply
+     - Common ground.
+
+Every output is 0 while EN is low. The signature is the CRC-16 with polynomial 0x1021 and initial value 0xFFFF,
+each word shifted in most significant bit first, with no final inversion.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDDA, VDDD (V)
+     - 1.62
+     - 1.8
+     - 1.98
+   * - Temperature (C)
+     - 0
+     - 27
+     - 70
+   * - IBIAS (nA), from a source with 100 Mohm and 2 pF across it
+     -
+     - 50
+     -
+   * - CLK frequency (MHz)
+     -
+     - 1
+     -
+
+VDDD is held at the level of VDDA in every bench. The electrical characteristics are given at five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - 0
+     - high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 70
+     - low
+   * - sf_hot
+     - sf
+     - 1.62
+     - 70
+     - typical
+   * - fs_cold
+     - fs
+     - 1.98
+     - 0
+     - typical
+
+Wake and read
+-------------
+
+EN drives the analog path directly, so the bias, the swing controller and the wordline level start while the
+sequencer is still synchronising EN. The CLK rising edges are counted from the first one after EN rises, which
+is edge 1. TEST is sampled and the signature is preset at edge 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - CLK edge
+     - Event
+   * - 1, 2
+     - EN passes the two-flop synchroniser. TEST is sampled and SIG is preset to 0xFFFF at edge 2.
+   * - 4 to 19
+     - Rows 0 to 15 are selected, one per edge. BOOST falls at edge 4.
+   * - 6 to 21
+     - Words 0 to 15 are captured onto DATA, with ADDR, and VALID is high. Word k is sensed at edge 5 + k.
+   * - 22
+     - VALID falls, DONE rises and ANA_EN turns the analog path off. SIG holds the signature and DATA holds
+       word 15 until EN falls.
+
+::
+
+    edge      1    2    3    4    5    6    7     ... 19   20   21   22
+    CLK    ___/--\_/--\_/--\_/--\_/--\_/--\_/--\_ ... /--\_/--\_/--\_/--\_
+    EN     _/------------------------------------ ... --------------------
+    BOOST  _/----------------\___________________ ... ____________________
+    ANA_EN _/------------------------------------ ... ---------------\____
+    SEL    __________________X r0 X r1 X r2 X r3  ... Xr15 X______________
+    DATA   ____________________________X w0 X w1  ... Xw13 Xw14 Xw15
+    ADDR   ____________________________X 0  X 1   ... X 13 X 14 X 15
+    VALID  ____________________________/--------- ... ---------------\____
+    DONE   ______________________________________ ... _______________/----
+
+BOOST, ANA_EN, SEL and MARGIN are internal to the macro and are shown for reference. At 1 MHz word 0 is on DATA
+at most 6 us after EN and word 15 at most 21 us after EN. The whole-circuit benches measure 5.98 us from EN to
+word 0 and 20.04 us to word 15 at every corner (rows first_word and last_word). A row is selected at a rising edge, its wordline
+settles while CLK is high and the bitlines are precharged, and the bitlines discharge while CLK is low. The
+comparator decides at the next rising edge, and the sequencer captures the bit one edge later. EN may fall at
+any time. The read then stops and every output returns to 0.
+
+Margin read
+-----------
+
+With TEST high at wake, the margin row (MWL) is driven together with every selected row, and RBL then sinks
+the row's reference and the margin device together, about three quarters of a cell's current. A programmed
+cell that carries less than the trip point reads 0, so a weak cell is flagged by a wrong bit in DATA and by
+the signature. The trip point is the cell strength, as a fraction of a nominal cell's current, at which the
+margin read's differential just meets three sigmas of the comparator's offset. It comes from the behavioural
+model (``doc/model.md``), fed by the block benches at each corner.
+
+The model puts the trip point at 0.837 (ff_hot) to 0.879 (ss_cold) of a nominal cell. A cell drawn at half
+width, and the bench's cell at w=0.6 um (0.59 to 0.70 of a cell), lie below it at every corner, and a nominal
+cell lies above it. The margin bench flagged both weak cells and no nominal bit at every corner (rows
+margin_flags_weak and margin_passes_nominal). The model's probability that a margin read flags a nominal cell
+somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.27 (0.54%) at ss_cold and 10^-2.77
+(0.17%) at fs_cold, above the budget of 0.1% of parts. That item is open in ``signoff/pending``.
+
+.. figure:: datasheet_margin_trip.png
+
+   Margin read differential against cell strength at the five corners, from the model bench's figures (cell,
+   reference and margin device currents and the bitline capacitance at each corner) and the margin_trip
+   function of ``model/wilrom_model.py``. The dots mark the trip points. Model bench by ``signoff sim`` at
+   commit 4e5a724.
+
+Electrical characteristics
+--------------------------
+
+The table is generated by ``make datasheet`` from one sign-off run, and a row that the run lacks is taken from
+a ``signoff sim`` run of its bench. Each row names the commit of its run. Min and max are taken over the five
+corners (or the corners that a row names), typ is the worst value at tt, and a corner without a value is shown
+as missing. The status is the sign-off's verdict on the row in that run. A row from a ``signoff sim`` run is
+only compared with its limit. The source says whether a figure comes from the model, a schematic, or a whole-circuit bench that
+reads the extracted column with the other blocks as schematics (extracted column). The sequencer's rows come
+from its RTL in Icarus and from the routed netlist of the OpenROAD flow.
+
+.. include:: datasheet_table.rst
+
+Further figures that no row judges are read from the benches' logs.
+
+.. include:: datasheet_figures.rst
+
+The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit 08ef1fb, which
+ended SIGNOFF OPEN for the column and for the read path. Its cells, layout and analog benches are those of
+this datasheet. Its sequencer had no signature yet, and it had no model, logic or flow bench, so its rows
+model_agreement, model_bit_error_rate, sequencer_bench, sequencer_reset and the four flow rows were open in that
+run. Their figures come from ``signoff sim`` runs of those benches at commit 4e5a724 (model at five corners,
+logic and flow once), which are not a sign-off. The rows signature_checkerboard and signature_unique have no
+value in either: the reads that score the signature were not run on a commit that has it.
+
+Two stretch rows are missed. The active current is 11.69 uA at tt against 6 uA, and the replica swing at the
+first sense edge after EN ranges from 163.8 mV (ff_hot) to 388.8 mV (sf_hot) against 180 to 220 mV. The wake
+bench prints the swing once for each of its two wakes. The first wake gives 240.8 to 388.8 mV, and the second,
+which follows 2.7 us of sleep, gives 163.8 to 208.6 mV.
+
+Sleep current
+-------------
+
+With EN low the analog path and the array draw 6.15 nA from VDDA at ff_hot (row sleep_current, at most
+50 nA). The master bias current still flows in sleep. IBIAS is the bias source's current and not VDDA's, so it
+is not counted in the sleep figure and must be added to it in the chip's budget: 50 nA from the source, of
+which the bench's 100 Mohm shunt takes 9.0% (sf_hot) to 11.5% (fs_cold) at the voltage of the IBIAS pin (model
+bench, cell-current bench at each corner). The design estimate was 5 to 10%. Every mirrored current, the cell
+current included, loses the same share, and every figure in this datasheet was taken with the shunt in place.
+
+The boundary standard cells on VDDD draw 557 nA at ff_hot in the same run with CLK running at 1 MHz (sleep
+bench, ``boundary_current_na``). The sequencer itself runs in Icarus in the transistor benches, so its own
+leakage is not in either figure.
+
+Sequencer
+---------
+
+``wilrom_seq`` is synthesised, placed and routed on sky130_fd_sc_hd by the OpenROAD flow scripts at a
+1 MHz clock, timed at the ss_100C_1v60 and ff_n40C_1v95 library corners with a 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Flow figure
+   * - Worst setup slack
+     - 598.37 ns
+     - flow.setup_slack_ns
+   * - Worst hold slack
+     - 0.167 ns
+     - flow.hold_slack_ns
+   * - Routing violations
+     - 0
+     - flow.route_violations
+   * - Total power at 1 MHz, ff_n40C_1v95
+     - 9.27 uW
+     - flow.power_uw
+
+The figures come from ``signoff sim signoff/wilrom.toml logic flow`` at commit 4e5a724, which is not a
+sign-off. The sign-off run of commit 08ef1fb had no flow bench. The whole-circuit benches run the sequencer in
+Icarus, so the active current row does not contain it. At 1.95 V the flow's power corresponds to about 4.8 uA,
+which adds to the 11.69 uA of the active current row. The power is the flow's estimate with its default
+switching activity.
+
+Layout
+------
+
+The drawn block is one bit column (``rom_column``): 16 cells, the reference slice, the precharge, the
+comparator and the converter, drawn by ``layout/rom_column.tcl`` from the kit's device generators. BL and RBL
+run in metal2 over their drains with a grounded shield between them. The column is DRC clean and matches its
+schematic in LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Value
+     - Source
+   * - Width
+     - 89.245 um
+     - bounding box of ``build/layout/rom_column.gds``, read with KLayout's Python (layout script of commit
+       09128f1)
+   * - Height
+     - 73.55 um
+     - same
+   * - Area
+     - 6564 um2
+     - same, and ``rom_column.area_um2`` = 6563.97 in the sign-off run of commit 08ef1fb
+   * - Wiring capacitance, extracted
+     - 491.3 fF
+     - ``rom_column.wiring_fF`` in the same run
+
+The array of 16 columns, the wordline drivers, the bias, the swing controller, the wordline level and the
+sequencer are not drawn, so no area is given for the macro.
+
+.. figure:: rom_column_layout.png
+
+   The drawn column (``layout/rom_column.tcl``), rendered by ``make layout-image``.
+
+Plots
+-----
+
+.. figure:: datasheet_differential.png
+
+   Worst bitline differential at the sense edge at each corner, over 32 reads in each bench (two columns, 16
+   rows). The sense bench reads columns 0 and 1 of the checkerboard in the whole circuit, and the column bench
+   reads two drawn columns, one with every cell programmed and one with none, with the other columns stood in
+   for by their loads. Sign-off run of commit 08ef1fb.
+
+.. figure:: datasheet_sense.png
+
+   BL and RBL of two extracted columns, one with every cell programmed and one with none, through the reads of
+   rows 0 and 1 at tt. The pair is precharged while CLK is high and discharges while CLK is low, and the
+   comparator decides at the rising edge. Bench ``datasheet_column`` (a copy of the column bench that writes
+   its waveforms), ``signoff sim signoff/records/datasheet.toml`` at commit d2b4efc. Its worst differential at
+   tt, 139.43 mV, is within 0.01 mV of the column bench's in the sign-off run.
+
+.. figure:: datasheet_wake.png
+
+   VDDA current at tt over two wakes of the whole circuit, EN high at 0.97 us, low at 7.3 us and high again
+   at 10.03 us, as the wake bench drives it. Bench ``datasheet_wake`` (a copy of the wake bench that writes
+   its waveforms), ``signoff sim signoff/records/datasheet.toml`` at commit d2b4efc. The bench ends after word
+   0 of the second wake, so the plot covers the start of a read and not a whole one.
+
+``make datasheet RUN=<build/signoff folder of a run>`` runs the two waveform benches at tt into
+``build/datasheet/sim`` and rewrites the generated tables and plots. Further ``signoff sim`` folders are passed
+with ``EXTRA``, as ``folder=commit`` words.

@@ -86,6 +86,7 @@ Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PD
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
 | `make margin-mismatch` | 30 fixed-seed mismatch samples of one column's margin read at tt and ss_cold (record, outside CI). |
 | `flow/run.sh` | Runs the sequencer through the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, two threads) into `$SIGNOFF_DIR` or `build/flow`, and prints the worst setup and hold slack, the routing violations, the derate and the total power at the fast corner. |
+| `make datasheet RUN=build/signoff` | Runs the two waveform benches of `signoff/records/datasheet.toml` at tt and writes the electrical table, the further figures and the plots of `doc/datasheet.rst` from the run folder RUN (`tools/datasheet.py`). |
 | `make crossings` | The swing loop, wordline loop and column benches at the corner crossings that the five corners leave out (record, outside CI). |
 
 The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`). `.ci/run` installs them in
@@ -106,5 +107,5 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 | `model/` | Behavioural model of the read, its block benches and the model bench's runner (`doc/model.md`) |
 | `tests/` | Python tests, the patterns and the planted faults in `tests/cases/` |
 | `signoff/` | Sign-off configurations of the read path and the drawn column, the locked limits and the list of open items (`signoff/pending`) |
-| `signoff/records/` | Configurations of the records made outside CI (crossings, margin mismatch) |
-| `doc/` | Design review, design notes, layout picture |
+| `signoff/records/` | Configurations of the records made outside CI (crossings, margin mismatch, datasheet waveforms) |
+| `doc/` | Datasheet with its generated table and plots, design review, design notes, layout picture |
