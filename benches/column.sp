@@ -206,9 +206,11 @@ xloadramp vdda vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 
 .control
 set num_threads=1
-save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(vwl) v(vdda)
+save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(vwl) v(vdda) v(clk)
 * the converter's clocked latch needs a step of 2 ns or less (doc/design_notes.rst)
 tran 10n 21.95u 0 2n
+* waveforms for the datasheet, into the run folder
+write column.raw v(blone) v(rblone) v(blzero) v(rblzero) v(clk) v(vwl)
 let one = v(rblone) - v(blone)
 let zero = v(blzero) - v(rblzero)
 let worst = vector(32)

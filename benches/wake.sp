@@ -5,9 +5,11 @@ wilrom wake to word 0, once with EN just before a CLK rising edge and once just 
 
 .control
 set num_threads=1
-save v(vdda) v(xcore.vrep)
+save v(vdda) v(xcore.vrep) v(en_pad) v(clk_pad) i(vdda_source) i(vddd_source)
 esave en clk valid done data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0
 tran 10n 16.6u 0 2n
+* waveforms for the datasheet, into the run folder
+write wake.raw i(vdda_source) i(vddd_source) v(en_pad) v(clk_pad)
 let replica_drop = v(vdda) - v(xcore.vrep)
 meas tran swing_early find replica_drop at=4.998u
 meas tran swing_late find replica_drop at=14.998u

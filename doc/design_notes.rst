@@ -443,6 +443,13 @@ that includes whole_circuit.inc keeps its step limit below the delay. The bounda
 so the sequencer's outputs now come about 4 ns after CLK crosses half the supply; the read path's timing is set
 by the 1 us clock and moves by that much.
 
+``.ci/run`` on a clean clone of commit 08ef1fb with an empty HOME then ended SIGNOFF OPEN for both
+configurations with only the rows of ``signoff/pending`` open, and no run met the co-simulation error. Both
+patterns read right at every corner, the worst bitline differential was 131.37 mV, the first word came at
+5.975 to 5.978 us and the last at 20.038 us at most, the active current was 11.69 uA at tt and the sleep
+current 6.15 nA at ff_hot, and the three circuit faults and the layout fault were caught. It took 88.2 minutes
+and 467 CPU minutes on eight threads, with other simulations sharing the machine for most of it.
+
 Wire estimates across the array
 -------------------------------
 
