@@ -450,6 +450,17 @@ patterns read right at every corner, the worst bitline differential was 131.37 m
 current 6.15 nA at ff_hot, and the three circuit faults and the layout fault were caught. It took 88.2 minutes
 and 467 CPU minutes on eight threads, with other simulations sharing the machine for most of it.
 
+Sign-off with the model, signature and sequencer
+------------------------------------------------
+
+``.ci/run`` on a clean clone of commit b3e6818 with an empty HOME added the model bench at five corners, the
+signature in both reads, the sequencer's Icarus bench and reset test, the OpenROAD flow and two planted faults
+(the signature fed low bit first, the model's reference device at the cell's length). Every row of the read
+path was met and every fault caught, so its configuration ended SIGNOFF PASS, and the column's ended SIGNOFF
+OPEN on its tool row. It took 95.4 minutes and 509 CPU minutes on eight threads, the longest clean-clone run so
+far and under the 120-minute bound. The model bench adds about 3 minutes of one core a corner, the flow about
+one minute, and the fault stage grew from 1258 to 1870 s.
+
 Wire estimates across the array
 -------------------------------
 

@@ -35,25 +35,28 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6c81ca9 with an empty HOME, read from its run
-folders. That run did not pass: at sf_hot the checkerboard read and the sense run stopped with the ngspice
-error 'time reversal in Icarus Shim VPI' at 20.0007 us, after the last word, so their figures at that corner
-are void and the rows all_bits_checkerboard, last_word and bitline_differential gave an error. The planted faults
-were each caught, and the run ended SIGNOFF FAIL for wilrom after 80.8 minutes. Every whole-circuit bench (reads, wake, sleep, sense,
-margin) and the wordline loop bench simulated the extracted column (capacitance only) with the other blocks as
-schematics, which the sign-off labels 'on the schematic' because those blocks are not drawn. Figures marked
-extracted come from those runs; offset, swing loop and VWL sigma are block benches on schematics.
+The figures below come from `.ci/run` on a clean clone of commit b3e6818 with an empty HOME, read from its run
+folders. It ended SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open: every row
+of `signoff/wilrom.toml` was met (26 of 26), the five planted faults of the read path and the column's layout fault were each caught, and
+the read path's configuration ended SIGNOFF PASS. The column's own configuration stays open on its tool row. The
+run took 95.4 minutes and 509 CPU minutes on eight threads.
+Every whole-circuit bench (reads, wake, sleep, sense, margin) and the wordline loop bench simulated the extracted
+column (capacitance only) with the other blocks as schematics, which the sign-off labels 'on the schematic'
+because those blocks are not drawn. Figures marked extracted come from those runs. Offset, swing loop and VWL
+sigma are block benches on schematics, and the model bench compares the model with a transistor run of the
+extracted column at each corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Checkerboard read, bits wrong | 0 | 0 | tt, ss_cold, ff_hot, fs_cold | extracted column | met there; sf_hot void (ngspice error) |
+| Checkerboard read, bits wrong | 0 | 0 | every corner | extracted column | met |
 | Second pattern read, bits wrong | 0 | 0 | every corner | extracted column | met |
-| Wake to last word (us) | at most 30 | 20.04 | ss_cold | extracted column | met at four corners; sf_hot void |
-| EN to first valid word, later of two EN phases (us) | at most 8 | 5.976 | ss_cold | extracted column | met |
+| Signature of either read, wrong | 0 | 0 | every corner | extracted column | met |
+| Wake to last word (us) | at most 30 | 20.04 | ss_cold | extracted column | met |
+| EN to first valid word, later of two EN phases (us) | at most 8 | 5.978 | ss_cold | extracted column | met |
 | Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
 | Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.69 | tt | extracted column | met, stretch missed |
 | Sleep current of VDDA, EN low (nA) | at most 50 | 6.15 | ff_hot | extracted column | met |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 131.2 | ss_cold | extracted column | met at four corners; sf_hot void |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 131.4 | ss_cold | extracted column | met |
 | Column differential, column bench (mV) | at least 100 | 125.3 | ss_cold | extracted column | figure met, row open (`signoff/pending`, tool) |
 | Margin read flags both weak cells | 1 | 1 | every corner | extracted column | met |
 | Margin read, nominal bits wrong | 0 | 0 | every corner | extracted column | met |
@@ -61,16 +64,21 @@ extracted come from those runs; offset, swing loop and VWL sigma are block bench
 | Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.03 | ff_hot | extracted column | met |
 | Comparator offset sigma, 30 samples (mV) | at most 10 | 9.49 | tt | schematic | met |
 | VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | schematic | met |
+| Model against transistors, differential error (%) | at most 15 | 4.32 | ff_hot | model against extracted column | met |
+| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -4088 | ff_hot | model | met |
+| Sequencer testbench failures | 0 | 0 | Icarus | logic | met |
+| Sequencer outputs unknown after reset | 0 | 0 | Icarus | logic | met |
+| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 598.4 | flow | layout of the sequencer | met |
+| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.167 | flow | layout of the sequencer | met |
+| Sequencer routing violations | 0 | 0 | flow | layout of the sequencer | met |
 
 The active current at the other corners, which the specification does not judge, was 10.63 (sf_hot) to
-13.40 uA (ff_hot, 1.98 V). The sequencer's bench and reset test, the flow and the signature are not
-built yet (`signoff/pending`). The last clean-clone run that ended green was that of commit 3832b9e (51.2
-minutes, SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open).
-
-The model bench (`doc/model.md`) was run at the five corners with `signoff sim` on the commit that added it.
-It agrees with the drawn column within 4.3% (ff_hot, limit 15%), and its bit-error rate estimate is at most
-10^-4088 (ff_hot). Its figure for margin reads that flag a nominal cell is 0.06% of parts at tt but 0.54% at
-ss_cold and 0.17% at fs_cold, above the budget of 0.1% (`signoff/pending`).
+13.40 uA (ff_hot, 1.98 V). The sequencer's own power at 1 MHz is 9.27 uW at the fast library corner by the
+flow's report, which the whole-circuit benches do not carry (they run the sequencer in Icarus). The replica
+swing at the first sense edge, a stretch row, ranged from 163.8 to 388.8 mV against 180 to 220 mV. The model's
+estimate of margin reads that flag a nominal cell is 0.06% of parts at tt but 0.54% at ss_cold and 0.17% at
+fs_cold, above the budget of 0.1% (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at
+every corner from the same run.
 
 ## Set-up and use
 
