@@ -26,7 +26,6 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 # command benches that simulate no deck
 COMMAND_SOURCES = {"model": "model", "logic": "RTL (Icarus)", "flow": "routed netlist"}
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 COLUMN_IN_DECK = re.compile(r"^\s*(x\S*\s.*\b(rom_core|rom_column)\s*$|\.include\s+\S*rom_core\.spice)", re.I | re.M)
 
 
@@ -281,22 +280,15 @@ RUN_FIGURES = [
 
 def figures_of(log_path, names):
     """{name: float} from the 'name = number' lines of a run log; a missing or garbled one raises."""
+    import run_model
+
     path = Path(log_path)
     if not path.is_file():
         raise DatasheetError(f"no run log {path}")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        if match := FIGURE.match(line):
-            found.setdefault(match[1].lower(), match[2])
-    values = {}
-    for name in names:
-        if name not in found:
-            raise DatasheetError(f"{path}: no line '{name} = number'")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise DatasheetError(f"{path}: '{name} = {found[name]}' is not a number") from None
-    return values
+    try:
+        return run_model.parse_figures(path.read_text(errors="replace"), names, str(path))
+    except run_model.BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def log_of(spec, bench, corner):
