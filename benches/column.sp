@@ -81,11 +81,13 @@ rmargin margin_drive margin_pin 1k
 xbufmargin margin_pin 0 0 vddd vddd margin sky130_fd_sc_hd__buf_1
 
 * bias, swing control, wordline level, drivers and wire estimates, wired as tools/write_core.py wires rom_core.
-* These blocks are not drawn, so the deck takes their schematics itself and the sign-off lists the column alone
+* These blocks, and the comparators that stand in for the other columns, are not drawn, so the deck takes their
+* schematics itself and the sign-off lists the column alone
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/swing_ctrl.spice
 .include $ROOT/cells/wl_level.spice
 .include $ROOT/cells/wl_driver.spice
+.include $ROOT/cells/sense_comparator.spice
 
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
