@@ -3,9 +3,10 @@
 For a read it prints bit_errors, and first_word_us and last_word_us (from EN rising to the word on DATA with
 VALID high) where those words came out. With --signature it also prints signature_errors, 0 when SIG at the
 first falling CLK edge with DONE high is the CRC-16 of the pattern and 1 otherwise. With --wakes it scores word 0
-of every wake in the trace, and with --weak the margin read of a pattern whose named programmed cells are drawn
-narrow: weak_flagged is 1 only when every one of them reads 0, and nominal_errors counts the other bits that are
-wrong.
+of every wake in the trace, and with --complete also every word and the signature of the wakes named there,
+while the other wakes, cut short by EN falling, are scored on the words they gave. With --weak it scores the
+margin read of a pattern whose named programmed cells are drawn narrow: weak_flagged is 1 only when every one of
+them reads 0, and nominal_errors counts the other bits that are wrong.
 """
 
 import argparse
@@ -125,21 +126,33 @@ def crc16(words, width=BITS):
 def read_signature(changes):
     """SIG as it stood at the first falling CLK edge with DONE high; None when DONE never rose or a bit of SIG
     was x or z there."""
-    missing = [name for name in SIGNATURE if name not in changes]
+    return read_signatures(changes)[0]
+
+
+def read_signatures(changes):
+    """SIG at the first falling CLK edge with DONE high in each wake, in order, and at least one entry; a wake
+    whose DONE never rose, or whose SIG had a bit x or z there, gives None."""
+    names = SIGNATURE + ["en"]
+    missing = [name for name in names if name not in changes]
     if missing:
         raise TraceError(f"the VCD lacks {', '.join(missing)}")
-    state = {name: "x" for name in SIGNATURE}
-    pointer = {name: 0 for name in SIGNATURE}
-    for time in sorted({time for name in SIGNATURE for time, _ in changes[name]}):
-        before = state["clk"]
-        for name in SIGNATURE:
+    state = {name: "x" for name in names}
+    pointer = {name: 0 for name in names}
+    signatures = []
+    for time in sorted({time for name in names for time, _ in changes[name]}):
+        before = dict(state)
+        for name in names:
             trace = changes[name]
             while pointer[name] < len(trace) and trace[pointer[name]][0] == time:
                 state[name] = trace[pointer[name]][1]
                 pointer[name] += 1
-        if before == "1" and state["clk"] == "0" and state["done"] == "1":
-            return _value([state[f"sig{bit}"] for bit in range(BITS)])
-    return None
+        if before["en"] != "1" and state["en"] == "1":
+            signatures.append(None)
+            taken = False
+        if before["clk"] == "1" and state["clk"] == "0" and state["done"] == "1" and signatures and not taken:
+            signatures[-1] = _value([state[f"sig{bit}"] for bit in range(BITS)])
+            taken = True
+    return signatures or [None]
 
 
 def _value(bits):
@@ -169,12 +182,36 @@ def wrong_bits(data, word, cells):
     return sum(data[column] is None or data[column] != (word >> column) & 1 for column in cells)
 
 
+def score_wakes(wakes, pattern, complete, signatures):
+    """bit_errors over every wake: all 16 words of a complete wake, the words that a cut-short wake gave in
+    order. With signatures, signature_errors counts the complete wakes whose SIG is not the pattern's CRC-16."""
+    errors, last = 0, []
+    for number, (en_rise, words) in enumerate(wakes):
+        if number in complete:
+            errors += score(words, pattern)
+            times = [time for time, address, _ in words if address == WORDS - 1]
+            if times:
+                last.append((times[0] - en_rise) * 1e6)
+            continue
+        for expected_address, (_, address, data) in enumerate(words[:WORDS]):
+            errors += BITS if address != expected_address else wrong_bits(data, pattern[address], range(BITS))
+    print(f"bit_errors = {errors}")
+    if len(last) == len(complete):
+        print(f"last_word_us = {max(last):.4f}")
+    if signatures is not None:
+        expected = crc16(pattern)
+        wrong = sum(number >= len(signatures) or signatures[number] != expected for number in complete)
+        print(f"signature_errors = {wrong}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("pattern")
     parser.add_argument("--vcd", default=None, help="default: wilrom_seq.vcd in $SIGNOFF_DIR")
     parser.add_argument("--wakes", type=int, default=1, help="wakes expected in the trace")
     parser.add_argument("--signature", action="store_true", help="score SIG against the CRC-16 of the pattern")
+    parser.add_argument("--complete", nargs="+", type=int, default=[], metavar="WAKE",
+                        help="with --wakes: wakes, counted from 0, that must give all 16 words and the signature")
     parser.add_argument("--weak", nargs=2, type=int, action="append", metavar=("ROW", "COLUMN"),
                         help="a cell drawn narrow, which the margin read must flag; may be given for several cells")
     options = parser.parse_args(argv)
@@ -196,6 +233,10 @@ def main(argv=None):
             print(f"wake {number} word {address} at {(time - en_rise) * 1e6:.3f} us: {bits}")
 
     if options.wakes > 1:
+        outside = [wake for wake in options.complete if wake not in range(options.wakes)]
+        if outside:
+            print(f"read_words: --complete {outside[0]} is not a wake of the {options.wakes}", file=sys.stderr)
+            return 1
         errors, latest = 0, []
         for en_rise, words in wakes:
             first = [(time, data) for time, address, data in words if address == 0][:1]
@@ -208,6 +249,8 @@ def main(argv=None):
         print(f"word0_errors = {errors}")
         if len(latest) == len(wakes):
             print(f"first_word_us = {max(latest):.4f}")
+        if options.complete:
+            score_wakes(wakes, pattern, set(options.complete), read_signatures(changes) if options.signature else None)
         return 0
 
     en_rise, words = wakes[0]

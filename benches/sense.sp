@@ -1,12 +1,13 @@
 wilrom bitline-to-reference differential at the sense edge, every row with a 1 and a 0
 .include $ROOT/build/checkerboard/rom_core.spice
 .include $ROOT/benches/whole_circuit.inc
-.param vdd=1.8 vddd=1.8 en_at=0.97u en_off=23.5u en_at2=100u en_off2=101u test_level=0
+.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0
+ven_source en_drive 0 pwl(0 0 {en_at} 0 {en_at+5n} {vddd})
 
 .control
 set num_threads=1
 save v(xcore.bl0) v(xcore.rbl0) v(xcore.bl1) v(xcore.rbl1) v(xcore.vwl)
-tran 10n 21u 0 2n
+tran 10n 21u 0 10n
 let column0 = v(xcore.rbl0) - v(xcore.bl0)
 let column1 = v(xcore.rbl1) - v(xcore.bl1)
 meas tran diff_r0_c0 find column0 at=4.998u

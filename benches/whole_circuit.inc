@@ -9,10 +9,9 @@ ibias_source 0 ibias 50n
 rbias_shunt ibias 0 100meg
 cbias_shunt ibias 0 2p
 
-* clock, enable and test through 1 kohm with 5 ns edges
+* clock, enable and test through 1 kohm with 5 ns edges; each deck draws its own en_drive
 vclk_source clk_drive 0 pulse(0 {vddd} 0 5n 5n 495n 1u)
 rclk clk_drive clk_pin 1k
-ven_source en_drive 0 pwl(0 0 {en_at} 0 {en_at+5n} {vddd} {en_off} {vddd} {en_off+5n} 0 {en_at2} 0 {en_at2+5n} {vddd} {en_off2} {vddd} {en_off2+5n} 0)
 ren en_drive en_pin 1k
 vtest_source test_drive 0 pwl(0 0 {en_at} 0 {en_at+5n} {test_level*vddd})
 rtest test_drive test_pin 1k
@@ -65,11 +64,13 @@ xcore ibias ana_en boost clk_pad margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 
 atologic [en_pad clk_pad test_pad dout15_pad dout14_pad dout13_pad dout12_pad dout11_pad dout10_pad dout9_pad dout8_pad dout7_pad dout6_pad dout5_pad dout4_pad dout3_pad dout2_pad dout1_pad dout0_pad] [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic
 asequencer [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 + [sel15_d sel14_d sel13_d sel12_d sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d margin_d ana_en_d boost_d data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 addr3 addr2 addr1 addr0 valid done sig15 sig14 sig13 sig12 sig11 sig10 sig9 sig8 sig7 sig6 sig5 sig4 sig3 sig2 sig1 sig0] wilrom_seq
-* delay=3n: the clock-to-output delay of the sequencer, kept longer than the 2 ns step limit of every
-* deck that includes this file, so that ngspice never has to cut back a step that Icarus has already run
-* past (d_cosim truncates the step when an output comes more than delay before the step's end, and a
-* retry that then fails lands before the clock edge: the shim's 'time reversal' error)
-.model wilrom_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wilrom_seq.vvp"] delay=3n
+* delay=12n: the sequencer's clock-to-output delay, kept longer than the 10 ns step limit of every deck that
+* includes this file, so that ngspice never has to cut back a step that Icarus has already run past (d_cosim
+* truncates the step when an output comes more than delay before the step's end, and a retry that then fails
+* lands before the clock edge: the shim's 'time reversal' error). SEL arrives about 13 ns after CLK, later
+* than a kit flop would move it; the wordline drivers change rows only after the master has cut its input
+* pair whichever comes first, and the power bench runs the sequencer's gates with their own timing
+.model wilrom_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wilrom_seq.vvp"] delay=12n
 atoanalog [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d sel12_d sel13_d sel14_d sel15_d margin_d ana_en_d boost_d] [sel0_logic sel1_logic sel2_logic sel3_logic sel4_logic sel5_logic sel6_logic sel7_logic sel8_logic sel9_logic sel10_logic sel11_logic sel12_logic sel13_logic sel14_logic sel15_logic margin_logic ana_en_logic boost_logic] to_analog
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n

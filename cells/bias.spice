@@ -29,4 +29,21 @@ xdeldiode0 vbd vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xdeldiode1 vbd vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdeldiode2 vbd vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdeldiode3 vbd vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wake charge balance on vbn
+* every tail and mirror unit on vbn takes gate charge from it as its drain rises at wake and gives it back as
+* the drain falls at sleep, 10 mV up and 13 mV down at tt, and vbn recovers only with the master diode's
+* 3 us time constant. this device has its source and drain on the inverted enable, so its channel takes and
+* gives back about the same charge the other way round. 80 um2 balanced the array's kick at tt, ss_cold and
+* ff_hot to within 0.8% of vbn.
+xbalancep enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbalancen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbalance enb ibias enb vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vbn reservoir, mim over the bias block; it divides what is left of the kick by about three
+xreservoir0 ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreservoir1 ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreservoir2 ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreservoir3 ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xreservoir4 ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

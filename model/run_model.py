@@ -66,8 +66,10 @@ def header_params(header):
 
 
 def deck_body(path, dropped):
-    """The deck less its title and .end, and less its own defaults of the parameters that the header sets."""
-    lines = Path(path).read_text().splitlines()[1:]
+    """The deck less its title and .end, and less its own defaults of the parameters that the header sets, with
+    $ROOT read as the project's root as the sign-off reads it. A cell that the deck includes again after
+    write_deck's own includes is a redefinition, which ngspice ignores."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
     kept = []
     for line in lines:
         if line.strip().lower() == ".end":

@@ -87,6 +87,12 @@ def test_deck_body_leaves_supply_to_header(tmp_path):
     assert run_model.deck_body(deck, {"vdd", "vddd"}).split("\n") == [".param bitline_drop=0.2", "r1 a 0 1k"]
 
 
+def test_deck_body_reads_root_as_the_project(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\n.include $ROOT/cells/bias.spice\n.end\n")
+    assert run_model.deck_body(deck, set()) == f".include {run_model.ROOT}/cells/bias.spice"
+
+
 def test_wiring_cap_takes_pieces(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("C0 bl vss 1e-15\nC1 bl__2 vdda 2f\nC2 blx vss 5f\nC3 rbl bl 0.5f\nX1 bl wl s vss nfet\n")

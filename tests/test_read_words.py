@@ -12,8 +12,9 @@ SIGNALS = ["en", "clk", "valid", "done", *(f"addr{bit}" for bit in range(4)), *(
            *(f"sig{bit}" for bit in range(16))]
 
 
-def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None, signature=None):
-    """A VCD as eprvcd writes it: EN rises wakes[i] ns after the start, words come out from an edge on."""
+def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None, signature=None, signatures=None):
+    """A VCD as eprvcd writes it: EN rises wakes[i] ns after the start, words come out from an edge on. DONE and
+    SIG show signature after every wake, or signatures[i] after wake i where that is not None."""
     codes = {name: chr(33 + index) for index, name in enumerate(SIGNALS)}
     events = {}
 
@@ -33,13 +34,16 @@ def trace(wakes, words, period_ns=1000, first_word_edge=6, en_low_ns=None, signa
                 put(edge, f"data{bit}", (word >> bit) & 1)
         done = first_edge + (first_word_edge - 1 + len(words[number])) * period_ns + 1
         put(done, "valid", 0)
-        if signature is not None:
+        shown = signature if signatures is None else signatures[number]
+        if shown is not None:
             put(done, "done", 1)
             for bit in range(16):
-                put(done, f"sig{bit}", (signature >> bit) & 1)
+                put(done, f"sig{bit}", (shown >> bit) & 1)
         end = done + 2 * period_ns
         if number + 1 < len(wakes):
             put(wakes[number + 1] - (en_low_ns or 2000), "en", 0)
+            if shown is not None:
+                put(wakes[number + 1] - (en_low_ns or 2000), "done", 0)
     for edge in range(0, end, period_ns):
         put(edge, "clk", 1)
         put(edge + period_ns // 2, "clk", 0)
@@ -252,3 +256,59 @@ def test_trace_without_sig_fails(tmp_path, capsys):
     text = "\n".join(line for line in text.splitlines() if "sig4 " not in line and line not in (f"0{code}", f"1{code}"))
     assert run(tmp_path, text, "--signature") == 1
     assert "lacks sig4" in capsys.readouterr().err
+
+
+# wake bench: a full read, one cut short by EN falling, and a full read again
+REWAKE = [970, 24970, 33030]
+
+
+def rewake(tmp_path, words, signatures, *options):
+    text = trace(REWAKE, words, signatures=signatures)
+    return run(tmp_path, text, "--wakes", "3", "--complete", "0", "2", "--signature", *options)
+
+
+def test_rewake_scores_every_word_and_both_signatures(tmp_path, capsys):
+    crc = read_words.crc16(CHECKER)
+    assert rewake(tmp_path, [CHECKER, CHECKER[:1], CHECKER], [crc, None, crc]) == 0
+    result = figures(capsys)
+    assert result == {"word0_errors": 0, "first_word_us": pytest.approx(5.971, abs=1e-3), "bit_errors": 0,
+                      "last_word_us": pytest.approx(20.971, abs=1e-3), "signature_errors": 0}
+
+
+@pytest.mark.parametrize("wake", [0, 1, 2])
+def test_rewake_counts_a_wrong_bit_in_any_wake(tmp_path, capsys, wake):
+    crc = read_words.crc16(CHECKER)
+    words = [list(CHECKER), list(CHECKER[:1]), list(CHECKER)]
+    words[wake][0] ^= 0x0100
+    assert rewake(tmp_path, words, [crc, None, crc]) == 0
+    result = figures(capsys)
+    assert result["bit_errors"] == 1
+    assert result["word0_errors"] == 1
+
+
+@pytest.mark.parametrize("wake", [0, 2])
+def test_rewake_counts_a_wrong_signature_in_either_full_wake(tmp_path, capsys, wake):
+    crc = read_words.crc16(CHECKER)
+    signatures = [crc, None, crc]
+    signatures[wake] = crc ^ 0x8000
+    assert rewake(tmp_path, [CHECKER, CHECKER[:1], CHECKER], signatures) == 0
+    assert figures(capsys)["signature_errors"] == 1
+
+
+def test_rewake_without_a_signature_after_the_second_full_read_is_wrong(tmp_path, capsys):
+    crc = read_words.crc16(CHECKER)
+    assert rewake(tmp_path, [CHECKER, CHECKER[:1], CHECKER], [crc, None, None]) == 0
+    assert figures(capsys)["signature_errors"] == 1
+
+
+def test_rewake_counts_words_missing_from_a_full_wake(tmp_path, capsys):
+    crc = read_words.crc16(CHECKER)
+    assert rewake(tmp_path, [CHECKER, CHECKER[:1], CHECKER[:15]], [crc, None, crc]) == 0
+    result = figures(capsys)
+    assert result["bit_errors"] == 16
+    assert "last_word_us" not in result
+
+
+def test_rewake_refuses_a_wake_that_is_not_there(tmp_path):
+    text = trace(REWAKE, [CHECKER, CHECKER[:1], CHECKER])
+    assert run(tmp_path, text, "--wakes", "3", "--complete", "0", "3") == 1
