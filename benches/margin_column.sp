@@ -80,45 +80,48 @@ vmargin_source margin_drive 0 pwl(0 0 4u 0 4.005u {vddd})
 rmargin margin_drive margin_pin 1k
 xbufmargin margin_pin 0 0 vddd vddd margin sky130_fd_sc_hd__buf_1
 
-* bias, swing control, wordline level, drivers and wire estimates, wired as tools/write_core.py wires rom_core
+* bias, swing control, wordline level, row clock, drivers and wire estimates, wired as tools/write_core.py wires rom_core
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl push push vdda 0 wl_level
-xrow0 sel0 vwl wl0 vdda 0 wl_driver
+xrowclock clk en rowclk rowclkb vdda 0 row_clock
+xrow0 sel0 rowclk rowclkb en vwl wl0 vdda 0 wl_driver
 cwirewl0 wl0 0 100f
-xrow1 sel1 vwl wl1 vdda 0 wl_driver
+xrow1 sel1 rowclk rowclkb en vwl wl1 vdda 0 wl_driver
 cwirewl1 wl1 0 100f
-xrow2 sel2 vwl wl2 vdda 0 wl_driver
+xrow2 sel2 rowclk rowclkb en vwl wl2 vdda 0 wl_driver
 cwirewl2 wl2 0 100f
-xrow3 sel3 vwl wl3 vdda 0 wl_driver
+xrow3 sel3 rowclk rowclkb en vwl wl3 vdda 0 wl_driver
 cwirewl3 wl3 0 100f
-xrow4 sel4 vwl wl4 vdda 0 wl_driver
+xrow4 sel4 rowclk rowclkb en vwl wl4 vdda 0 wl_driver
 cwirewl4 wl4 0 100f
-xrow5 sel5 vwl wl5 vdda 0 wl_driver
+xrow5 sel5 rowclk rowclkb en vwl wl5 vdda 0 wl_driver
 cwirewl5 wl5 0 100f
-xrow6 sel6 vwl wl6 vdda 0 wl_driver
+xrow6 sel6 rowclk rowclkb en vwl wl6 vdda 0 wl_driver
 cwirewl6 wl6 0 100f
-xrow7 sel7 vwl wl7 vdda 0 wl_driver
+xrow7 sel7 rowclk rowclkb en vwl wl7 vdda 0 wl_driver
 cwirewl7 wl7 0 100f
-xrow8 sel8 vwl wl8 vdda 0 wl_driver
+xrow8 sel8 rowclk rowclkb en vwl wl8 vdda 0 wl_driver
 cwirewl8 wl8 0 100f
-xrow9 sel9 vwl wl9 vdda 0 wl_driver
+xrow9 sel9 rowclk rowclkb en vwl wl9 vdda 0 wl_driver
 cwirewl9 wl9 0 100f
-xrow10 sel10 vwl wl10 vdda 0 wl_driver
+xrow10 sel10 rowclk rowclkb en vwl wl10 vdda 0 wl_driver
 cwirewl10 wl10 0 100f
-xrow11 sel11 vwl wl11 vdda 0 wl_driver
+xrow11 sel11 rowclk rowclkb en vwl wl11 vdda 0 wl_driver
 cwirewl11 wl11 0 100f
-xrow12 sel12 vwl wl12 vdda 0 wl_driver
+xrow12 sel12 rowclk rowclkb en vwl wl12 vdda 0 wl_driver
 cwirewl12 wl12 0 100f
-xrow13 sel13 vwl wl13 vdda 0 wl_driver
+xrow13 sel13 rowclk rowclkb en vwl wl13 vdda 0 wl_driver
 cwirewl13 wl13 0 100f
-xrow14 sel14 vwl wl14 vdda 0 wl_driver
+xrow14 sel14 rowclk rowclkb en vwl wl14 vdda 0 wl_driver
 cwirewl14 wl14 0 100f
-xrow15 sel15 vwl wl15 vdda 0 wl_driver
+xrow15 sel15 rowclk rowclkb en vwl wl15 vdda 0 wl_driver
 cwirewl15 wl15 0 100f
-xmarginrow margin vwl mwl vdda 0 wl_driver
+xmarginrow margin rowclk rowclkb en vwl mwl vdda 0 wl_driver
 cwiremwl mwl 0 100f
 cwirevwl vwl 0 40f
+cwirerowclk rowclk 0 5f
+cwirerowclkb rowclkb 0 5f
 cwirevbp vbp 0 40f
 cwirevbd vbd 0 80f
 cwireibias ibias 0 10f

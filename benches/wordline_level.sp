@@ -19,27 +19,31 @@ xlevel ibias irep en vwl sense sense vdda 0 wl_level
 cwirevbp vbp 0 40f
 cwirevbd vbd 0 80f
 
-* rail and its seventeen drivers, every select low
+* rail and its seventeen drivers, every select low. The clock is held high, so every latch is open and the
+* operating point finds each row at rest rather than either state of a closed latch.
+vclk_source clk_drive 0 {vdd}
+rclk clk_drive clk 1k
+xrowclock clk en rowclk rowclkb vdda 0 row_clock
 cwirevwl vwl 0 40f
 vidle_source idle_drive 0 0
 ridle idle_drive idle 1k
-xdriver0 idle vwl wl0 vdda 0 wl_driver
-xdriver1 idle vwl wl1 vdda 0 wl_driver
-xdriver2 idle vwl wl2 vdda 0 wl_driver
-xdriver3 idle vwl wl3 vdda 0 wl_driver
-xdriver4 idle vwl wl4 vdda 0 wl_driver
-xdriver5 idle vwl wl5 vdda 0 wl_driver
-xdriver6 idle vwl wl6 vdda 0 wl_driver
-xdriver7 idle vwl wl7 vdda 0 wl_driver
-xdriver8 idle vwl wl8 vdda 0 wl_driver
-xdriver9 idle vwl wl9 vdda 0 wl_driver
-xdriver10 idle vwl wl10 vdda 0 wl_driver
-xdriver11 idle vwl wl11 vdda 0 wl_driver
-xdriver12 idle vwl wl12 vdda 0 wl_driver
-xdriver13 idle vwl wl13 vdda 0 wl_driver
-xdriver14 idle vwl wl14 vdda 0 wl_driver
-xdriver15 idle vwl wl15 vdda 0 wl_driver
-xdriver16 idle vwl mwl vdda 0 wl_driver
+xdriver0 idle rowclk rowclkb en vwl wl0 vdda 0 wl_driver
+xdriver1 idle rowclk rowclkb en vwl wl1 vdda 0 wl_driver
+xdriver2 idle rowclk rowclkb en vwl wl2 vdda 0 wl_driver
+xdriver3 idle rowclk rowclkb en vwl wl3 vdda 0 wl_driver
+xdriver4 idle rowclk rowclkb en vwl wl4 vdda 0 wl_driver
+xdriver5 idle rowclk rowclkb en vwl wl5 vdda 0 wl_driver
+xdriver6 idle rowclk rowclkb en vwl wl6 vdda 0 wl_driver
+xdriver7 idle rowclk rowclkb en vwl wl7 vdda 0 wl_driver
+xdriver8 idle rowclk rowclkb en vwl wl8 vdda 0 wl_driver
+xdriver9 idle rowclk rowclkb en vwl wl9 vdda 0 wl_driver
+xdriver10 idle rowclk rowclkb en vwl wl10 vdda 0 wl_driver
+xdriver11 idle rowclk rowclkb en vwl wl11 vdda 0 wl_driver
+xdriver12 idle rowclk rowclkb en vwl wl12 vdda 0 wl_driver
+xdriver13 idle rowclk rowclkb en vwl wl13 vdda 0 wl_driver
+xdriver14 idle rowclk rowclkb en vwl wl14 vdda 0 wl_driver
+xdriver15 idle rowclk rowclkb en vwl wl15 vdda 0 wl_driver
+xdriver16 idle rowclk rowclkb en vwl mwl vdda 0 wl_driver
 
 .control
 set num_threads=1

@@ -40,24 +40,28 @@ rmargin margin_drive margin 1k
 vidle_source idle_drive 0 0
 ridle idle_drive idle 1k
 
-* drivers and wordlines
-xrow0 sel0 rail wl0 vdda 0 wl_driver
-xrow1 sel1 rail wl1 vdda 0 wl_driver
-xrow2 idle rail wl2 vdda 0 wl_driver
-xrow3 idle rail wl3 vdda 0 wl_driver
-xrow4 idle rail wl4 vdda 0 wl_driver
-xrow5 idle rail wl5 vdda 0 wl_driver
-xrow6 idle rail wl6 vdda 0 wl_driver
-xrow7 idle rail wl7 vdda 0 wl_driver
-xrow8 idle rail wl8 vdda 0 wl_driver
-xrow9 idle rail wl9 vdda 0 wl_driver
-xrow10 idle rail wl10 vdda 0 wl_driver
-xrow11 idle rail wl11 vdda 0 wl_driver
-xrow12 idle rail wl12 vdda 0 wl_driver
-xrow13 idle rail wl13 vdda 0 wl_driver
-xrow14 idle rail wl14 vdda 0 wl_driver
-xrow15 idle rail wl15 vdda 0 wl_driver
-xmarginrow margin rail mwl vdda 0 wl_driver
+* row clock, drivers and wordlines. The clock is held high below, so every latch is open and each row
+* follows its select as it does in the half cycle where a fresh row charges.
+xrowclock clk en rowclk rowclkb vdda 0 row_clock
+cwirerowclk rowclk 0 5f
+cwirerowclkb rowclkb 0 5f
+xrow0 sel0 rowclk rowclkb en rail wl0 vdda 0 wl_driver
+xrow1 sel1 rowclk rowclkb en rail wl1 vdda 0 wl_driver
+xrow2 idle rowclk rowclkb en rail wl2 vdda 0 wl_driver
+xrow3 idle rowclk rowclkb en rail wl3 vdda 0 wl_driver
+xrow4 idle rowclk rowclkb en rail wl4 vdda 0 wl_driver
+xrow5 idle rowclk rowclkb en rail wl5 vdda 0 wl_driver
+xrow6 idle rowclk rowclkb en rail wl6 vdda 0 wl_driver
+xrow7 idle rowclk rowclkb en rail wl7 vdda 0 wl_driver
+xrow8 idle rowclk rowclkb en rail wl8 vdda 0 wl_driver
+xrow9 idle rowclk rowclkb en rail wl9 vdda 0 wl_driver
+xrow10 idle rowclk rowclkb en rail wl10 vdda 0 wl_driver
+xrow11 idle rowclk rowclkb en rail wl11 vdda 0 wl_driver
+xrow12 idle rowclk rowclkb en rail wl12 vdda 0 wl_driver
+xrow13 idle rowclk rowclkb en rail wl13 vdda 0 wl_driver
+xrow14 idle rowclk rowclkb en rail wl14 vdda 0 wl_driver
+xrow15 idle rowclk rowclkb en rail wl15 vdda 0 wl_driver
+xmarginrow margin rowclk rowclkb en rail mwl vdda 0 wl_driver
 * wire estimate of each wordline between the columns, as tools/write_core.py writes it in rom_core
 cwirewl0 wl0 0 100f
 cwirewl1 wl1 0 100f

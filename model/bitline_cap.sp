@@ -19,11 +19,14 @@ vclk_source clk_drive 0 0
 rclk clk_drive clk 1k
 vsel_source sel_drive 0 {vdd}
 rsel sel_drive sel 1k
+* the drivers' select latches held open
+vrowclk_source rowclk 0 {vdd}
+vrowclkb_source rowclkb 0 0
 
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl push push vdda 0 wl_level
-xrow sel vwl wl0 vdda 0 wl_driver
+xrow sel rowclk rowclkb en vwl wl0 vdda 0 wl_driver
 cwirewl0 wl0 0 100f
 cwirevbp vbp 0 40f
 

@@ -17,13 +17,16 @@ vboost_source boost_drive 0 0
 rboost boost_drive boost 1k
 vsel_source sel_drive 0 {vdd}
 rsel sel_drive sel 1k
+* the drivers' select latches held open
+vrowclk_source rowclk 0 {vdd}
+vrowclkb_source rowclkb 0 0
 
 * bias, swing control, wordline level and the drivers of one row and of the margin row, as in the column bench
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 xlevel ibias irep en vwl push push vdda 0 wl_level
-xrow sel vwl wl vdda 0 wl_driver
-xmarginrow sel vwl mwl vdda 0 wl_driver
+xrow sel rowclk rowclkb en vwl wl vdda 0 wl_driver
+xmarginrow sel rowclk rowclkb en vwl mwl vdda 0 wl_driver
 cwirewl wl 0 100f
 cwiremwl mwl 0 100f
 

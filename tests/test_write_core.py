@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,8 @@ import write_core  # noqa: E402
 from pattern import PatternError, read_pattern  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+DRIVER_PORTS = ["sel", "rowclk", "rowclkb", "en", "vwl", "wl", "vdda", "vss"]
+CLOCK_PORTS = ["clk", "en", "rowclk", "rowclkb", "vdda", "vss"]
 
 
 def write(tmp_path, text):
@@ -123,3 +126,56 @@ def test_missing_pattern_is_refused(tmp_path, capsys):
 def test_reader_raises_on_garbage(tmp_path):
     with pytest.raises(PatternError):
         read_pattern(write(tmp_path, "hello\n"))
+
+
+def subckt_ports(cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+    if not match:
+        raise ValueError(f"cells/{cell}.spice defines no subckt {cell}")
+    return match[1].split()
+
+
+def instances(netlist, cell):
+    """{name: nets} of the instances of cell."""
+    found = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] == cell:
+            found[words[0]] = words[1:-1]
+    return found
+
+
+@pytest.fixture
+def netlist():
+    return write_core.core_netlist([0x5555, 0xAAAA] * 8)
+
+
+def test_cell_ports_as_wired():
+    assert subckt_ports("wl_driver") == DRIVER_PORTS
+    assert subckt_ports("row_clock") == CLOCK_PORTS
+
+
+def test_one_row_clock_from_clk_and_en(netlist):
+    clocks = instances(netlist, "row_clock")
+    assert list(clocks.values()) == [["clk", "en", "rowclk", "rowclkb", "vdda", "vss"]]
+
+
+def test_every_row_and_the_margin_row_on_the_row_clock(netlist):
+    drivers = instances(netlist, "wl_driver")
+    expected = {f"xrow{row}": [f"sel{row}", "rowclk", "rowclkb", "en", "vwl", f"wl{row}", "vdda", "vss"]
+                for row in range(16)}
+    expected["xmarginrow"] = ["margin", "rowclk", "rowclkb", "en", "vwl", "mwl", "vdda", "vss"]
+    assert drivers == expected
+
+
+def test_row_clock_lines_carry_wire(netlist):
+    for net in ("rowclk", "rowclkb", "vwl"):
+        assert re.search(rf"(?m)^cwire{net} {net} vss \S+f$", netlist), net
+
+
+def test_a_swapped_clock_pair_is_seen(netlist):
+    swapped = netlist.replace("xrow3 sel3 rowclk rowclkb", "xrow3 sel3 rowclkb rowclk")
+    assert instances(swapped, "wl_driver")["xrow3"][1:3] == ["rowclkb", "rowclk"]
+    assert instances(swapped, "wl_driver") != instances(netlist, "wl_driver")
+

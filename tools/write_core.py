@@ -23,6 +23,9 @@ WORDLINE_WIRE = "100f"
 # gaps between columns are left at the same 87 aF/um: VBP 30 um a gap (40 fF), VBD 61 um (80 fF), the master
 # bias line 4 um (10 fF), CLK 48 um (60 fF) and EN 11 um (15 fF), for 15 gaps.
 LINE_WIRES = {"vbp": "40f", "vbd": "80f", "ibias": "10f", "clk": "60f", "en": "15f"}
+# The rail keeps its 40 fF. The row clock's two lines run from their block along the 17 drivers at the row
+# pitch of 1.8 um, about 50 um each at the same 87 aF/um.
+DRIVER_WIRES = {"vwl": "40f", "rowclk": "5f", "rowclkb": "5f"}
 
 
 def weak_cell(width):
@@ -49,12 +52,14 @@ def core_netlist(words, weak=None):
         "xbias ibias isw irep vbd en vdda vss bias",
         "xswing ibias isw en boost vbp vrep vrep vdda vss swing_ctrl",
         "xlevel ibias irep en vwl push push vdda vss wl_level",
+        "xrowclock clk en rowclk rowclkb vdda vss row_clock",
         "",
     ]
     for row in ROWS:
-        lines.append(f"xrow{row} sel{row} vwl wl{row} vdda vss wl_driver")
+        lines.append(f"xrow{row} sel{row} rowclk rowclkb en vwl wl{row} vdda vss wl_driver")
         lines.append(f"cwirewl{row} wl{row} vss {WORDLINE_WIRE}")
-    lines += ["xmarginrow margin vwl mwl vdda vss wl_driver", f"cwiremwl mwl vss {WORDLINE_WIRE}", "cwirevwl vwl vss 40f"]
+    lines += ["xmarginrow margin rowclk rowclkb en vwl mwl vdda vss wl_driver", f"cwiremwl mwl vss {WORDLINE_WIRE}"]
+    lines += [f"cwire{net} {net} vss {value}" for net, value in DRIVER_WIRES.items()]
     lines += [f"cwire{net} {net} vss {value}" for net, value in LINE_WIRES.items()] + [""]
     for column in COLUMNS:
         sources = " ".join(source_net(words, row, column, weak) for row in ROWS)
