@@ -25,57 +25,91 @@ vmargin_source margin_drive 0 0
 rmargin margin_drive margin_pin 1k
 xbufmargin margin_pin 0 0 vddd vddd margin sky130_fd_sc_hd__buf_1
 
-* selects as kit flops launch them, with a 100 ps edge 3.55 ns into the cycle. CLK, slowed by its load, crosses
-* half the supply about 3.4 ns into the cycle at tt, and SEL about 0.3 ns later (select_lag_ns), well before
-* the columns' masters stop tracking
-vsel0_source sel0_drive 0 pwl(0 0 4.00355u 0 4.00365u {vddd} 5.00355u {vddd} 5.00365u 0)
-rsel0 sel0_drive sel0_pin 1k
-xbufsel0 sel0_pin 0 0 vddd vddd sel0 sky130_fd_sc_hd__buf_1
-vsel1_source sel1_drive 0 pwl(0 0 5.00355u 0 5.00365u {vddd} 6.00355u {vddd} 6.00365u 0)
-rsel1 sel1_drive sel1_pin 1k
-xbufsel1 sel1_pin 0 0 vddd vddd sel1 sky130_fd_sc_hd__buf_1
-vsel2_source sel2_drive 0 pwl(0 0 6.00355u 0 6.00365u {vddd} 7.00355u {vddd} 7.00365u 0)
-rsel2 sel2_drive sel2_pin 1k
-xbufsel2 sel2_pin 0 0 vddd vddd sel2 sky130_fd_sc_hd__buf_1
-vsel3_source sel3_drive 0 pwl(0 0 7.00355u 0 7.00365u {vddd} 8.00355u {vddd} 8.00365u 0)
-rsel3 sel3_drive sel3_pin 1k
-xbufsel3 sel3_pin 0 0 vddd vddd sel3 sky130_fd_sc_hd__buf_1
-vsel4_source sel4_drive 0 pwl(0 0 8.00355u 0 8.00365u {vddd} 9.00355u {vddd} 9.00365u 0)
-rsel4 sel4_drive sel4_pin 1k
-xbufsel4 sel4_pin 0 0 vddd vddd sel4 sky130_fd_sc_hd__buf_1
-vsel5_source sel5_drive 0 pwl(0 0 9.00355u 0 9.00365u {vddd} 10.00355u {vddd} 10.00365u 0)
-rsel5 sel5_drive sel5_pin 1k
-xbufsel5 sel5_pin 0 0 vddd vddd sel5 sky130_fd_sc_hd__buf_1
-vsel6_source sel6_drive 0 pwl(0 0 10.00355u 0 10.00365u {vddd} 11.00355u {vddd} 11.00365u 0)
-rsel6 sel6_drive sel6_pin 1k
-xbufsel6 sel6_pin 0 0 vddd vddd sel6 sky130_fd_sc_hd__buf_1
-vsel7_source sel7_drive 0 pwl(0 0 11.00355u 0 11.00365u {vddd} 12.00355u {vddd} 12.00365u 0)
-rsel7 sel7_drive sel7_pin 1k
-xbufsel7 sel7_pin 0 0 vddd vddd sel7 sky130_fd_sc_hd__buf_1
-vsel8_source sel8_drive 0 pwl(0 0 12.00355u 0 12.00365u {vddd} 13.00355u {vddd} 13.00365u 0)
-rsel8 sel8_drive sel8_pin 1k
-xbufsel8 sel8_pin 0 0 vddd vddd sel8 sky130_fd_sc_hd__buf_1
-vsel9_source sel9_drive 0 pwl(0 0 13.00355u 0 13.00365u {vddd} 14.00355u {vddd} 14.00365u 0)
-rsel9 sel9_drive sel9_pin 1k
-xbufsel9 sel9_pin 0 0 vddd vddd sel9 sky130_fd_sc_hd__buf_1
-vsel10_source sel10_drive 0 pwl(0 0 14.00355u 0 14.00365u {vddd} 15.00355u {vddd} 15.00365u 0)
-rsel10 sel10_drive sel10_pin 1k
-xbufsel10 sel10_pin 0 0 vddd vddd sel10 sky130_fd_sc_hd__buf_1
-vsel11_source sel11_drive 0 pwl(0 0 15.00355u 0 15.00365u {vddd} 16.00355u {vddd} 16.00365u 0)
-rsel11 sel11_drive sel11_pin 1k
-xbufsel11 sel11_pin 0 0 vddd vddd sel11 sky130_fd_sc_hd__buf_1
-vsel12_source sel12_drive 0 pwl(0 0 16.00355u 0 16.00365u {vddd} 17.00355u {vddd} 17.00365u 0)
-rsel12 sel12_drive sel12_pin 1k
-xbufsel12 sel12_pin 0 0 vddd vddd sel12 sky130_fd_sc_hd__buf_1
-vsel13_source sel13_drive 0 pwl(0 0 17.00355u 0 17.00365u {vddd} 18.00355u {vddd} 18.00365u 0)
-rsel13 sel13_drive sel13_pin 1k
-xbufsel13 sel13_pin 0 0 vddd vddd sel13 sky130_fd_sc_hd__buf_1
-vsel14_source sel14_drive 0 pwl(0 0 18.00355u 0 18.00365u {vddd} 19.00355u {vddd} 19.00365u 0)
-rsel14 sel14_drive sel14_pin 1k
-xbufsel14 sel14_pin 0 0 vddd vddd sel14 sky130_fd_sc_hd__buf_1
-vsel15_source sel15_drive 0 pwl(0 0 19.00355u 0 19.00365u {vddd} 20.00355u {vddd} 20.00365u 0)
-rsel15 sel15_drive sel15_pin 1k
-xbufsel15 sel15_pin 0 0 vddd vddd sel15 sky130_fd_sc_hd__buf_1
+* selects as the sequencer's flops launch them. A kit multiplexer, switched by CLK through a kit inverter,
+* passes a row's launch level while CLK is high and its keep level while CLK is low, and each level moves only
+* in the half cycle where it is not passed. SEL then moves with a sharp edge a gate delay after CLK crosses half
+* the supply (select_lag_ns), as a flop's output does, well before the columns' masters stop tracking.
+xinvphase clk 0 0 vddd vddd phase sky130_fd_sc_hd__inv_1
+vlaunch0_source launch0_drive 0 pwl(0 0 3.75u 0 3.755u {vddd} 4.75u {vddd} 4.755u 0)
+rlaunch0 launch0_drive launch0 1k
+vkeep0_source keep0_drive 0 pwl(0 0 4.25u 0 4.255u {vddd} 5.25u {vddd} 5.255u 0)
+rkeep0 keep0_drive keep0 1k
+xmuxsel0 launch0 keep0 phase 0 0 vddd vddd sel0 sky130_fd_sc_hd__mux2_1
+vlaunch1_source launch1_drive 0 pwl(0 0 4.75u 0 4.755u {vddd} 5.75u {vddd} 5.755u 0)
+rlaunch1 launch1_drive launch1 1k
+vkeep1_source keep1_drive 0 pwl(0 0 5.25u 0 5.255u {vddd} 6.25u {vddd} 6.255u 0)
+rkeep1 keep1_drive keep1 1k
+xmuxsel1 launch1 keep1 phase 0 0 vddd vddd sel1 sky130_fd_sc_hd__mux2_1
+vlaunch2_source launch2_drive 0 pwl(0 0 5.75u 0 5.755u {vddd} 6.75u {vddd} 6.755u 0)
+rlaunch2 launch2_drive launch2 1k
+vkeep2_source keep2_drive 0 pwl(0 0 6.25u 0 6.255u {vddd} 7.25u {vddd} 7.255u 0)
+rkeep2 keep2_drive keep2 1k
+xmuxsel2 launch2 keep2 phase 0 0 vddd vddd sel2 sky130_fd_sc_hd__mux2_1
+vlaunch3_source launch3_drive 0 pwl(0 0 6.75u 0 6.755u {vddd} 7.75u {vddd} 7.755u 0)
+rlaunch3 launch3_drive launch3 1k
+vkeep3_source keep3_drive 0 pwl(0 0 7.25u 0 7.255u {vddd} 8.25u {vddd} 8.255u 0)
+rkeep3 keep3_drive keep3 1k
+xmuxsel3 launch3 keep3 phase 0 0 vddd vddd sel3 sky130_fd_sc_hd__mux2_1
+vlaunch4_source launch4_drive 0 pwl(0 0 7.75u 0 7.755u {vddd} 8.75u {vddd} 8.755u 0)
+rlaunch4 launch4_drive launch4 1k
+vkeep4_source keep4_drive 0 pwl(0 0 8.25u 0 8.255u {vddd} 9.25u {vddd} 9.255u 0)
+rkeep4 keep4_drive keep4 1k
+xmuxsel4 launch4 keep4 phase 0 0 vddd vddd sel4 sky130_fd_sc_hd__mux2_1
+vlaunch5_source launch5_drive 0 pwl(0 0 8.75u 0 8.755u {vddd} 9.75u {vddd} 9.755u 0)
+rlaunch5 launch5_drive launch5 1k
+vkeep5_source keep5_drive 0 pwl(0 0 9.25u 0 9.255u {vddd} 10.25u {vddd} 10.255u 0)
+rkeep5 keep5_drive keep5 1k
+xmuxsel5 launch5 keep5 phase 0 0 vddd vddd sel5 sky130_fd_sc_hd__mux2_1
+vlaunch6_source launch6_drive 0 pwl(0 0 9.75u 0 9.755u {vddd} 10.75u {vddd} 10.755u 0)
+rlaunch6 launch6_drive launch6 1k
+vkeep6_source keep6_drive 0 pwl(0 0 10.25u 0 10.255u {vddd} 11.25u {vddd} 11.255u 0)
+rkeep6 keep6_drive keep6 1k
+xmuxsel6 launch6 keep6 phase 0 0 vddd vddd sel6 sky130_fd_sc_hd__mux2_1
+vlaunch7_source launch7_drive 0 pwl(0 0 10.75u 0 10.755u {vddd} 11.75u {vddd} 11.755u 0)
+rlaunch7 launch7_drive launch7 1k
+vkeep7_source keep7_drive 0 pwl(0 0 11.25u 0 11.255u {vddd} 12.25u {vddd} 12.255u 0)
+rkeep7 keep7_drive keep7 1k
+xmuxsel7 launch7 keep7 phase 0 0 vddd vddd sel7 sky130_fd_sc_hd__mux2_1
+vlaunch8_source launch8_drive 0 pwl(0 0 11.75u 0 11.755u {vddd} 12.75u {vddd} 12.755u 0)
+rlaunch8 launch8_drive launch8 1k
+vkeep8_source keep8_drive 0 pwl(0 0 12.25u 0 12.255u {vddd} 13.25u {vddd} 13.255u 0)
+rkeep8 keep8_drive keep8 1k
+xmuxsel8 launch8 keep8 phase 0 0 vddd vddd sel8 sky130_fd_sc_hd__mux2_1
+vlaunch9_source launch9_drive 0 pwl(0 0 12.75u 0 12.755u {vddd} 13.75u {vddd} 13.755u 0)
+rlaunch9 launch9_drive launch9 1k
+vkeep9_source keep9_drive 0 pwl(0 0 13.25u 0 13.255u {vddd} 14.25u {vddd} 14.255u 0)
+rkeep9 keep9_drive keep9 1k
+xmuxsel9 launch9 keep9 phase 0 0 vddd vddd sel9 sky130_fd_sc_hd__mux2_1
+vlaunch10_source launch10_drive 0 pwl(0 0 13.75u 0 13.755u {vddd} 14.75u {vddd} 14.755u 0)
+rlaunch10 launch10_drive launch10 1k
+vkeep10_source keep10_drive 0 pwl(0 0 14.25u 0 14.255u {vddd} 15.25u {vddd} 15.255u 0)
+rkeep10 keep10_drive keep10 1k
+xmuxsel10 launch10 keep10 phase 0 0 vddd vddd sel10 sky130_fd_sc_hd__mux2_1
+vlaunch11_source launch11_drive 0 pwl(0 0 14.75u 0 14.755u {vddd} 15.75u {vddd} 15.755u 0)
+rlaunch11 launch11_drive launch11 1k
+vkeep11_source keep11_drive 0 pwl(0 0 15.25u 0 15.255u {vddd} 16.25u {vddd} 16.255u 0)
+rkeep11 keep11_drive keep11 1k
+xmuxsel11 launch11 keep11 phase 0 0 vddd vddd sel11 sky130_fd_sc_hd__mux2_1
+vlaunch12_source launch12_drive 0 pwl(0 0 15.75u 0 15.755u {vddd} 16.75u {vddd} 16.755u 0)
+rlaunch12 launch12_drive launch12 1k
+vkeep12_source keep12_drive 0 pwl(0 0 16.25u 0 16.255u {vddd} 17.25u {vddd} 17.255u 0)
+rkeep12 keep12_drive keep12 1k
+xmuxsel12 launch12 keep12 phase 0 0 vddd vddd sel12 sky130_fd_sc_hd__mux2_1
+vlaunch13_source launch13_drive 0 pwl(0 0 16.75u 0 16.755u {vddd} 17.75u {vddd} 17.755u 0)
+rlaunch13 launch13_drive launch13 1k
+vkeep13_source keep13_drive 0 pwl(0 0 17.25u 0 17.255u {vddd} 18.25u {vddd} 18.255u 0)
+rkeep13 keep13_drive keep13 1k
+xmuxsel13 launch13 keep13 phase 0 0 vddd vddd sel13 sky130_fd_sc_hd__mux2_1
+vlaunch14_source launch14_drive 0 pwl(0 0 17.75u 0 17.755u {vddd} 18.75u {vddd} 18.755u 0)
+rlaunch14 launch14_drive launch14 1k
+vkeep14_source keep14_drive 0 pwl(0 0 18.25u 0 18.255u {vddd} 19.25u {vddd} 19.255u 0)
+rkeep14 keep14_drive keep14 1k
+xmuxsel14 launch14 keep14 phase 0 0 vddd vddd sel14 sky130_fd_sc_hd__mux2_1
+vlaunch15_source launch15_drive 0 pwl(0 0 18.75u 0 18.755u {vddd} 19.75u {vddd} 19.755u 0)
+rlaunch15 launch15_drive launch15 1k
+vkeep15_source keep15_drive 0 pwl(0 0 19.25u 0 19.255u {vddd} 20.25u {vddd} 20.255u 0)
+rkeep15 keep15_drive keep15 1k
+xmuxsel15 launch15 keep15 phase 0 0 vddd vddd sel15 sky130_fd_sc_hd__mux2_1
 
 * bias, swing control, wordline level, row clock, drivers and wire estimates, wired as tools/write_core.py
 * wires rom_core
