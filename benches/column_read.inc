@@ -245,7 +245,7 @@ save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(v
 * the converter's clocked latch needs a step of 2 ns or less (doc/design_notes.rst)
 tran 10n 21.95u 0 2n
 * waveforms for the datasheet, into the run folder
-write column.raw v(blone) v(rblone) v(blzero) v(rblzero) v(clk) v(vwl)
+write column.raw v(blone) v(rblone) v(blzero) v(rblzero) v(clk) v(vwl) v(xone.clkb) v(rowclk) v(sel0) v(sel1) v(wl0) v(wl1)
 let one = v(rblone) - v(blone)
 let zero = v(blzero) - v(rblzero)
 let worst = vector(32)
