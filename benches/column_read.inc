@@ -241,7 +241,7 @@ xloadramp vdda vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 
 .control
 set num_threads=1
-save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(vwl) v(vdda) v(clk) v(sel0) v(xone.clkb) v(xzero.clkb) v(rowclk) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(vwl) v(vdda) v(clk) v(sel0) v(sel1) v(xone.clkb) v(xzero.clkb) v(rowclk) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 * the converter's clocked latch needs a step of 2 ns or less (doc/design_notes.rst)
 tran 10n 21.95u 0 2n
 * waveforms for the datasheet, into the run folder
