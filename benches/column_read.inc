@@ -254,7 +254,8 @@ let half = supply / 2
 let bit_errors = 0
 
 * each column is read when its own clkb falls through half the supply, the moment its master cuts the
-* input pair. A cut that is not found leaves its zero in place and is counted, and then no figure is printed.
+* input pair. Every edge's cuts, row change and precharge start are measured into names that start at zero,
+* because a failed meas keeps the old value. One that is not found is counted, and then no figure is printed.
 let missing = 0
 let row_margin = vector(32)
 let precharge_margin = vector(16)
