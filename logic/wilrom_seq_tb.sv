@@ -6,7 +6,7 @@ module wilrom_seq_tb;
   localparam int SENSE_DELAY = 300;
   localparam int MAX_REPORTS = 40;
 
-  logic        EN = 1'b0;
+  logic        EN = 1'bx;
   logic        CLK = 1'b0;
   logic        TEST = 1'b0;
   logic [15:0] DOUT = 'x;
@@ -23,6 +23,10 @@ module wilrom_seq_tb;
   wilrom_seq dut (.*);
 
   always #(PERIOD / 2) CLK = ~CLK;
+
+  // power-up: an asynchronous reset in RTL acts on an event of EN, and the sequencer's clock is gated in sleep,
+  // so EN leaves the unknown state as it does at power-up
+  initial #1 EN = 1'b0;
 
   // patterns and weak cells
   logic [0:15][15:0] checkerboard;

@@ -16,13 +16,20 @@ module wilrom_seq (
   output logic [15:0] SIG
 );
 
-  logic        en_meta;
-  logic        en_sync;
-  logic        margin_read;
-  logic        armed;
-  logic        started;
-  logic        capture;
-  logic [15:0] sel_next;
+  // step counts the clock edges since wake from 28, so that it runs 28 to 31, then 0 to 18, and its low four
+  // bits are the selected row while bit 4 is low. Only bit 0 moves on the first edge after EN rises, so that bit
+  // is the first stage of the enable synchronizer and the read starts from step 0 or 1, never a mixture
+  localparam logic [4:0] WAKE  = 5'd28;
+  localparam logic [4:0] FINAL = 5'd18;
+
+  logic [4:0] step;
+  logic       margin_read;
+  logic       clock_on;
+  logic       gated_clk;
+  logic       waking;
+  logic       reading;
+  logic       capture;
+  logic       sleep;
 
   // crc-16, polynomial 0x1021, word taken msb first
   function automatic logic [15:0] crc_fold(input logic [15:0] crc, input logic [15:0] word);
@@ -33,58 +40,65 @@ module wilrom_seq (
     return next;
   endfunction
 
+  // clock gate, open from wake until DONE
+  // the latch is transparent while CLK is low, so an enable that moves while CLK is high waits for the
+  // falling edge and the gated clock never carries a short pulse
+  always_latch
+    if (!CLK)
+      clock_on <= EN & ~DONE;
+
+  assign gated_clk = CLK & clock_on;
+
+  // step decodes
+  assign waking  = step >= WAKE;
+  assign reading = !step[4];
+  assign capture = step >= 5'd1 && step <= 5'd16;
+  assign VALID   = step >= 5'd2 && step <= 5'd17;
+  assign DONE    = step == FINAL;
+
   // the analog path wakes on the raw enable, before the synchronizer has caught up
   assign ANA_EN = EN & ~DONE;
-  assign BOOST  = EN & ~started;
+  assign BOOST  = EN & waking;
 
-  // one-hot row walk
-  assign sel_next = {SEL[14:0], armed & ~started};
+  // row select and margin row
+  assign SEL    = reading ? 16'(1) << step[3:0] : 16'h0000;
+  assign MARGIN = margin_read & reading;
 
-  always_ff @(posedge CLK or negedge EN) begin
-    if (!EN) begin
-      en_meta     <= 1'b0;
-      en_sync     <= 1'b0;
+  // word k leaves two steps after row k was selected
+  always_comb
+    if (DONE)
+      ADDR = 4'd15;
+    else if (VALID)
+      ADDR = 4'(step - 5'd2);
+    else
+      ADDR = 4'd0;
+
+  // the reset is taken from a net so that it has an edge at time zero even when EN starts low with none. The
+  // gated clock has no edge while EN is low, so nothing else would ever reset the model
+  assign sleep = ~EN;
+
+  always_ff @(posedge gated_clk or posedge sleep) begin
+    if (sleep) begin
+      step        <= WAKE;
       margin_read <= 1'b0;
-      armed       <= 1'b0;
-      started     <= 1'b0;
-      capture     <= 1'b0;
-      SEL         <= '0;
-      MARGIN      <= 1'b0;
       DATA        <= '0;
-      ADDR        <= '0;
-      VALID       <= 1'b0;
-      DONE        <= 1'b0;
       SIG         <= '0;
     end else begin
-      // enable synchronizer
-      en_meta <= 1'b1;
-      en_sync <= en_meta;
+      step <= step + 5'd1;
 
-      // test mode is taken and the signature preset as the synchronized enable rises. SIG carries the
-      // running crc during the read and holds the signature of the 16 words from DONE on
-      if (en_meta && !en_sync) begin
+      // test mode is taken on the second edge, once the synchronizer has settled
+      if (step == WAKE + 5'd1)
         margin_read <= TEST;
-        SIG         <= 16'hFFFF;
-      end
 
-      // row select and margin row
-      armed   <= en_sync;
-      started <= started | armed;
-      SEL     <= sel_next;
-      MARGIN  <= margin_read & (|sel_next);
+      // SIG carries the running crc during the read and holds the signature of the 16 words from DONE on
+      if (waking)
+        SIG <= 16'hFFFF;
 
       // column outputs of a row are sampled two edges after its select
-      capture <= |SEL;
-      VALID   <= capture;
       if (capture) begin
         DATA <= DOUT;
         SIG  <= crc_fold(SIG, DOUT);
-        if (VALID)
-          ADDR <= ADDR + 4'd1;
       end
-
-      if (VALID && ADDR == 4'd15)
-        DONE <= 1'b1;
     end
   end
 
