@@ -16,14 +16,14 @@ module wilrom_seq (
   output logic [15:0] SIG
 );
 
-  // step counts the clock edges since wake from 28, so that it runs 28 to 31, then 0 to 18, and its low four
-  // bits are the selected row while bit 4 is low. Only bit 0 moves on the first edge after EN rises, so that bit
-  // is the first stage of the enable synchronizer and the read starts from step 0 or 1, never a mixture
-  localparam logic [4:0] WAKE  = 5'd28;
-  localparam logic [4:0] FINAL = 5'd18;
+  // step counts the clock edges since wake from 28, so that it runs 28 to 31 and then 0 on, and its low four bits
+  // are the selected row while bit 4 is low. Only bit 0 moves on the first edge after EN rises, so that bit is the
+  // first stage of the enable synchronizer and the read starts from step 0 or 1, never from a mixture
+  localparam logic [4:0] WAKE = 5'd28;
 
   logic [4:0] step;
   logic       margin_read;
+  logic       started;
   logic       clock_on;
   logic       gated_clk;
   logic       waking;
@@ -49,16 +49,17 @@ module wilrom_seq (
 
   assign gated_clk = CLK & clock_on;
 
-  // step decodes
+  // step decodes. SEL may glitch as several bits of step change, which the wordline drivers, latching SEL
+  // several nanoseconds after the edge, never see. ANA_EN and BOOST reach the analog path unlatched, so they
+  // come from flops of their own
   assign waking  = step >= WAKE;
   assign reading = !step[4];
   assign capture = step >= 5'd1 && step <= 5'd16;
   assign VALID   = step >= 5'd2 && step <= 5'd17;
-  assign DONE    = step == FINAL;
 
   // the analog path wakes on the raw enable, before the synchronizer has caught up
   assign ANA_EN = EN & ~DONE;
-  assign BOOST  = EN & waking;
+  assign BOOST  = EN & ~started;
 
   // row select and margin row
   assign SEL    = reading ? 16'(1) << step[3:0] : 16'h0000;
@@ -81,10 +82,18 @@ module wilrom_seq (
     if (sleep) begin
       step        <= WAKE;
       margin_read <= 1'b0;
+      started     <= 1'b0;
+      DONE        <= 1'b0;
       DATA        <= '0;
       SIG         <= '0;
     end else begin
       step <= step + 5'd1;
+
+      // the read starts as row 0 is selected, and ends as word 15 is captured
+      if (step == 5'd31)
+        started <= 1'b1;
+      if (step == 5'd17)
+        DONE <= 1'b1;
 
       // test mode is taken on the second edge, once the synchronizer has settled
       if (step == WAKE + 5'd1)
