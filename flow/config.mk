@@ -25,6 +25,15 @@ export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
 
+# the ports face the boundary cells next to the macro, so they get no buffers of their own
+export DONT_BUFFER_PORTS = 1
+
+# clock tree for 1 MHz on the gated clock alone: CLK reaches only the clock gate's latch and AND gate, so no
+# buffer toggles in sleep, and the registers form one cluster behind small buffers
+export CTS_ARGS = -clk_nets gated_clk -sink_clustering_enable -sink_clustering_size 40 \
+  -sink_clustering_max_diameter 200 -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
+  -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load -repair_clock_nets
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
