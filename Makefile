@@ -3,15 +3,28 @@ PYTHON_EXE ?= $(PYTHON)
 PATTERNS := checkerboard unique
 CORES := $(foreach pattern,$(PATTERNS),build/$(pattern)/rom_core.spice) build/margin/rom_core.spice
 
-.PHONY: all rtl cores layout layout-image read test crossings margin-mismatch wordline-mismatch datasheet datasheet-benches clean
+.PHONY: all rtl gates cores layout layout-image read test crossings margin-mismatch wordline-mismatch datasheet datasheet-benches clean
 
-all: rtl cores layout
+all: rtl gates cores layout
 
 rtl: build/rtl/wilrom_seq.vvp
 
 build/rtl/wilrom_seq.vvp: rtl/wilrom_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $<
+
+# the sequencer as kit standard cells at transistor level, for the power and sleep benches
+SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQ_PORTS := EN,CLK,TEST,DOUT,SEL,MARGIN,ANA_EN,BOOST,DATA,ADDR,VALID,DONE,SIG
+
+gates: build/seq/wilrom_seq.spice
+
+build/seq/wilrom_seq.v: rtl/wilrom_seq.sv tools/seq_gates.tcl
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -c tools/seq_gates.tcl
+
+build/seq/wilrom_seq.spice: build/seq/wilrom_seq.v tools/gate_spice.py
+	$(PYTHON) tools/gate_spice.py $< $(SEQ_CELLS) $@ --ports $(SEQ_PORTS)
 
 cores: $(CORES)
 
