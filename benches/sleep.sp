@@ -1,17 +1,22 @@
 wilrom power-down current, EN held low with CLK running
 .include $ROOT/build/checkerboard/rom_core.spice
-.include $ROOT/benches/whole_circuit.inc
-.param vdd=1.8 vddd=1.8 en_at=100u en_off=101u en_at2=102u en_off2=103u test_level=0
+.include $ROOT/build/seq/wilrom_seq.spice
+.include $ROOT/benches/whole_circuit_gates.inc
+.param vdd=1.8 vddd=1.8 en_at=100u test_level=0
+.option chgtol=1e-17
 
 .control
 set num_threads=1
-save i(vdda_source) i(vddd_source)
-tran 10n 12u 0 2n
+save i(vdda_source) i(vddd_source) i(vsequencer_source)
+tran 10n 12u 0 5n
 meas tran analog_avg avg i(vdda_source) from=4u to=12u
 meas tran boundary_avg avg i(vddd_source) from=4u to=12u
+meas tran sequencer_avg avg i(vsequencer_source) from=4u to=12u
 let supply_current_na = -analog_avg * 1e9
-let boundary_current_na = -boundary_avg * 1e9
+let digital_current_na = -(boundary_avg + sequencer_avg) * 1e9
+let sequencer_current_na = -sequencer_avg * 1e9
 print supply_current_na
-print boundary_current_na
+print digital_current_na
+print sequencer_current_na
 .endc
 .end
