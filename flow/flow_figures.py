@@ -106,6 +106,20 @@ def total_power(report, corner):
     raise FigureError(f"power: no total at the {corner} corner")
 
 
+def cell_counts(netlist):
+    """{cell type: instances} of the final Verilog netlist."""
+    counts = {}
+    for match in re.finditer(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\(", netlist, flags=re.MULTILINE):
+        counts[match.group(1)] = counts.get(match.group(1), 0) + 1
+    if not counts:
+        raise FigureError("final netlist: no standard cell instance")
+    return counts
+
+
+def count_of(counts, pattern):
+    return sum(number for cell, number in counts.items() if re.fullmatch(pattern, cell))
+
+
 def figures(work):
     work = Path(work)
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
@@ -127,12 +141,22 @@ def figures(work):
     if violations != int(violations) or violations < 0:
         raise FigureError(f"route violations: {violations} is not a count")
 
+    counts = cell_counts(read_text(results / "6_final.v"))
+    prefix = "sky130_fd_sc_hd__"
+    for cell, number in sorted(counts.items(), key=lambda item: (-item[1], item[0])):
+        print(f"flow: {number} {cell[len(prefix):]}", file=sys.stderr)
+
     return {
         "setup_slack_ns": f"{setup:.4f}",
         "hold_slack_ns": f"{hold:.4f}",
         "route_violations": f"{int(violations)}",
         "derate_percent": f"{derate_percent(read_text(results / '6_final.sdc')):g}",
         "power_uw": f"{total_power(read_text(reports / '6_finish.rpt'), POWER_CORNER) * 1e6:.3g}",
+        "cells": f"{sum(counts.values())}",
+        "flops": str(count_of(counts, prefix + r"df\w+")),
+        "latches": str(count_of(counts, prefix + r"dl(x|r)\w+")),
+        "clock_buffers": str(count_of(counts, prefix + r"clk(buf|inv)_\d+")),
+        "delay_buffers": str(count_of(counts, prefix + r"(dlygate|clkdlybuf|dlymetal)\w+")),
     }
 
 

@@ -17,6 +17,7 @@ PLACES = {
     "6_corner_slack.rpt": "reports",
     "6_finish.rpt": "reports",
     "6_final.sdc": "results",
+    "6_final.v": "results",
 }
 
 
@@ -55,7 +56,25 @@ def test_known_run_reads_as_printed(work):
         "route_violations": "0",
         "derate_percent": "5",
         "power_uw": "5.32",
+        "cells": "7",
+        "flops": "2",
+        "latches": "1",
+        "clock_buffers": "1",
+        "delay_buffers": "1",
     }
+
+
+def test_cells_counted_by_type(work):
+    edit(work, "6_final.v", " sky130_fd_sc_hd__inv_1 _2_", " sky130_fd_sc_hd__dfrtp_1 \\extra  (.D(Q), .Q(), .RESET_B(EN), .CLK(CLK));\n"
+         " sky130_fd_sc_hd__inv_1 _2_")
+    found = flow_figures.figures(work)
+    assert (found["cells"], found["flops"], found["latches"]) == ("8", "3", "1")
+
+
+def test_netlist_without_cells_fails(work):
+    path(work, "6_final.v").write_text("module wilrom_seq (CLK);\n input CLK;\nendmodule\n")
+    with pytest.raises(FigureError, match="no standard cell"):
+        flow_figures.figures(work)
 
 
 @pytest.mark.parametrize("slow, fast", [(0.3, 0.8), (0.8, 0.3)])
