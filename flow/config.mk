@@ -28,9 +28,9 @@ export PLACE_DENSITY    = 0.60
 # the ports face the boundary cells next to the macro, so they get no buffers of their own
 export DONT_BUFFER_PORTS = 1
 
-# clock tree for 1 MHz on the gated clock alone: CLK reaches only the clock gate's latch and AND gate, so no
-# buffer toggles in sleep, and the registers form one cluster behind small buffers
-export CTS_ARGS = -clk_nets gated_clk -sink_clustering_enable -sink_clustering_size 40 \
+# clock trees for 1 MHz on the gated clocks alone: CLK reaches only the first clock gate's latch and AND gate,
+# so no buffer toggles in sleep, and the registers of each gated clock form one cluster behind small buffers
+export CTS_ARGS = -clk_nets {gated_clk capture_clk} -sink_clustering_enable -sink_clustering_size 40 \
   -sink_clustering_max_diameter 200 -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} \
   -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load -repair_clock_nets
 

@@ -26,7 +26,9 @@ module wilrom_seq (
   logic       started;
   logic       clock_on;
   logic       gated_clk;
-  logic       waking;
+  logic       capture_on;
+  logic       capture_clk;
+  logic [15:0] remainder;
   logic       reading;
   logic       capture;
   logic       sleep;
@@ -49,10 +51,17 @@ module wilrom_seq (
 
   assign gated_clk = CLK & clock_on;
 
+  // the 32 registers of DATA and the crc see only the 16 capture edges, through a second gate of the same
+  // kind behind the first
+  always_latch
+    if (!gated_clk)
+      capture_on <= capture;
+
+  assign capture_clk = gated_clk & capture_on;
+
   // step decodes. SEL may glitch as several bits of step change, which the wordline drivers, latching SEL
   // several nanoseconds after the edge, never see. ANA_EN and BOOST reach the analog path unlatched, so they
   // come from flops of their own
-  assign waking  = step >= WAKE;
   assign reading = !step[4];
   assign capture = step >= 5'd1 && step <= 5'd16;
   assign VALID   = step >= 5'd2 && step <= 5'd17;
@@ -74,6 +83,9 @@ module wilrom_seq (
     else
       ADDR = 4'd0;
 
+  // the crc register holds the running crc inverted, so that its reset value is the preset 0xFFFF
+  assign SIG = DONE ? ~remainder : 16'h0000;
+
   // the reset is taken from a net so that it has an edge at time zero even when EN starts low with none. The
   // gated clock has no edge while EN is low, so nothing else would ever reset the model
   assign sleep = ~EN;
@@ -84,8 +96,6 @@ module wilrom_seq (
       margin_read <= 1'b0;
       started     <= 1'b0;
       DONE        <= 1'b0;
-      DATA        <= '0;
-      SIG         <= '0;
     end else begin
       step <= step + 5'd1;
 
@@ -98,16 +108,17 @@ module wilrom_seq (
       // test mode is taken on the second edge, once the synchronizer has settled
       if (step == WAKE + 5'd1)
         margin_read <= TEST;
+    end
+  end
 
-      // SIG carries the running crc during the read and holds the signature of the 16 words from DONE on
-      if (waking)
-        SIG <= 16'hFFFF;
-
-      // column outputs of a row are sampled two edges after its select
-      if (capture) begin
-        DATA <= DOUT;
-        SIG  <= crc_fold(SIG, DOUT);
-      end
+  // column outputs of a row are sampled two edges after its select
+  always_ff @(posedge capture_clk or posedge sleep) begin
+    if (sleep) begin
+      DATA      <= '0;
+      remainder <= '0;
+    end else begin
+      DATA      <= DOUT;
+      remainder <= ~crc_fold(~remainder, DOUT);
     end
   end
 

@@ -1,9 +1,10 @@
 yosys -import
 
 # the sequencer as kit standard cells, for the benches that simulate it at transistor level. It differs from the
-# flow's final netlist in its clock tree (one clkbuf_8 here), in the buffers that the flow's repair adds (on EN
-# and a few nets, no hold buffers at 1 MHz) and in the flow's tap and fill cells, which carry no signal, and its
-# logic is mapped here by abc at the typical corner alone
+# flow's final netlist in its clock trees (one buffer on each gated clock here, where the flow puts a clkbuf_4
+# root and two or four clkbuf_4 leaves), in the buffers and sizes that the flow's repair adds (a buf_12 on EN and
+# one buf_2, no hold buffers at 1 MHz) and in the flow's tap and fill cells, which carry no signal. Its logic is
+# mapped here by abc at the typical corner alone
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set avoid {-dont_use *lpflow* -dont_use *probe*}
@@ -18,10 +19,10 @@ dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
 opt_clean -purge
 
-# the gated clock reaches its 40 registers through one clkbuf_8, which stands for the flow's tree of five
-# clkbuf_4 and keeps its edges near 100 ps
+# one clock buffer on each gated clock, as the flow's tree puts them, keeps the edges at the flops near 100 ps
 setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
-clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A w:gated_clk
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_2 X:A w:gated_clk
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A w:capture_clk
 
 # the SPICE subcircuit has no assign statement, so constants get tie cells and ports that drive ports get buffers
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
