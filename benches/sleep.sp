@@ -3,7 +3,8 @@ wilrom power-down current, EN held low with CLK running
 .include $ROOT/build/seq/wilrom_seq.spice
 .include $ROOT/benches/whole_circuit_gates.inc
 .param vdd=1.8 vddd=1.8 en_at=100u test_level=0
-.option chgtol=1e-17
+
+* no flop switches in sleep, so the power bench's tight charge tolerance is left out here
 
 .control
 set num_threads=1
