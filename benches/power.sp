@@ -4,8 +4,9 @@ wilrom active supply current over a single read of the checkerboard, sequencer a
 .include $ROOT/benches/whole_circuit_gates.inc
 .param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0
 
-* the kit's flops miss clock edges at 1 MHz with the default charge tolerance
-.option chgtol=1e-17
+* the kit's flops at transistor level need a tight charge tolerance: with the default one, step bit 0 of the
+* sequencer fell and rose again before the second clock edge and the read ran one edge late
+.option chgtol=1e-16
 
 .control
 set num_threads=1
