@@ -39,6 +39,8 @@ xbufsel14 sel14_logic 0 0 vddd vddd sel14 sky130_fd_sc_hd__buf_1
 xbufsel15 sel15_logic 0 0 vddd vddd sel15 sky130_fd_sc_hd__buf_1
 xbufmargin margin_logic 0 0 vddd vddd margin sky130_fd_sc_hd__buf_1
 xbufana_en ana_en_logic 0 0 vddd vddd ana_en sky130_fd_sc_hd__buf_1
+* the read path's clock stops with ANA_EN, so that in sleep and after DONE only leakage is left on vddd
+xgateclk clk_pad ana_en_logic 0 0 vddd vddd clk_core sky130_fd_sc_hd__and2_1
 xbufboost boost_logic 0 0 vddd vddd boost sky130_fd_sc_hd__buf_1
 xbufdout0 dout0 0 0 vddd vddd dout0_pad sky130_fd_sc_hd__buf_1
 xbufdout1 dout1 0 0 vddd vddd dout1_pad sky130_fd_sc_hd__buf_1
@@ -58,7 +60,7 @@ xbufdout14 dout14 0 0 vddd vddd dout14_pad sky130_fd_sc_hd__buf_1
 xbufdout15 dout15 0 0 vddd vddd dout15_pad sky130_fd_sc_hd__buf_1
 
 * read path
-xcore ibias ana_en boost clk_pad margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdda 0 rom_core
+xcore ibias ana_en boost clk_core margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdda 0 rom_core
 
 * sequencer in Icarus
 atologic [en_pad clk_pad test_pad dout15_pad dout14_pad dout13_pad dout12_pad dout11_pad dout10_pad dout9_pad dout8_pad dout7_pad dout6_pad dout5_pad dout4_pad dout3_pad dout2_pad dout1_pad dout0_pad] [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic

@@ -42,10 +42,12 @@ xbufsel14 sel14_logic 0 0 vddd vddd sel14 sky130_fd_sc_hd__buf_1
 xbufsel15 sel15_logic 0 0 vddd vddd sel15 sky130_fd_sc_hd__buf_1
 xbufmargin margin_logic 0 0 vddd vddd margin sky130_fd_sc_hd__buf_1
 xbufana_en ana_en_logic 0 0 vddd vddd ana_en sky130_fd_sc_hd__buf_1
+* the read path's clock stops with ANA_EN, so that in sleep and after DONE only leakage is left on vddd
+xgateclk clk_pad ana_en_logic 0 0 vddd vddd clk_core sky130_fd_sc_hd__and2_1
 xbufboost boost_logic 0 0 vddd vddd boost sky130_fd_sc_hd__buf_1
 
 * read path
-xcore ibias ana_en boost clk_pad margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
+xcore ibias ana_en boost clk_core margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
 + sel13 sel14 sel15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13
 + dout14 dout15 vdda 0 rom_core
 

@@ -530,3 +530,137 @@ now 0.42/0.7 and the cross-coupled nfets 0.84/0.5, about 21 mV of sigma at tt, a
 40 mV towards the previous decision; the latch nodes now drive the grounded nfets. The input pair's channel
 charge kicked the 8 Mohm STSCL outputs by about 100 mV, which dummies tied to clkb now cancel to 2.8 mV after
 100 ns (converter block benches at five corners).
+
+Row change while the master tracks
+----------------------------------
+
+The drivers passed SEL straight to the wordline. A kit flop moves SEL about 0.3 ns after CLK, while each
+column's clkb falls 2.5 to 4 ns after CLK, so the falling row coupled into BL and RBL unequally while the master
+still tracked: the reference device has more than twice a cell's gate area, and in the drawn column a 1 lost 66
+to 80 mV within 30 ns of the sense edge. The whole-circuit benches hid it, because the co-simulation moved SEL
+about 4 ns after CLK. Each driver now holds SEL in a latch that one row clock (``row_clock``) opens for all 17
+drivers, 6.9 ns (ff_hot) to 14.3 ns (ss_cold) after CLK. Only its rising edge is slowed, by one long pfet and
+one long nfet, and the latch is cleared while EN is low. The row changes 5.3 to 12.9 ns after the last master
+has cut its input pair and 84 ns or more before precharge starts (column bench at tt, ss_cold and ff_hot, worst
+of the 16 row changes, read from its waveforms). The column and sense benches launch SEL from a kit multiplexer
+switched by CLK, so it moves 0.5 to 1.3 ns after CLK, and read each column's differential at the moment its clkb
+falls through half the supply. The worst differential is 135.4 mV at tt and 120.8 mV at ss_cold. With the row
+clock's long devices cut to l=0.15 in a scratch copy the latch opened 0.8 ns after CLK, the row changed 0.48 ns
+before the master's cut, and the column bench at tt read 97.8 mV, so the column row fails without the row clock.
+Four symmetric delay stages first drew 174 nA at tt and 1 MHz with their 17 latch loads; slowing only the
+rising edge brought that to 120 nA.
+
+Kit flops for SEL in the column bench
+-------------------------------------
+
+A sky130_fd_sc_hd__dfxtp_1 clocked by the bench's CLK did not give a clean SEL. With D changing at CLK's falling
+edge it captured on falling edges at ff_hot, and with D moved to mid-cycle it still failed at tt and ff_hot.
+Each SEL is now launched by a kit multiplexer (mux2_1) switched by CLK, which moves it a gate delay after CLK at
+every corner.
+
+Writing a vector that was not saved
+-----------------------------------
+
+ngspice's ``write`` of a vector that the deck never saved fails the whole write with 'no writable vector found',
+and the run gives no figure. The column bench met it when it wrote the row clock's waveform; every vector that
+it writes is now saved.
+
+Column bench without its load comparators
+-----------------------------------------
+
+Once the column's configuration listed the drawn column alone, the column bench stopped with 'unknown subckt'
+on its fourteen stand-in comparators, whose schematic no longer came with the configuration. The deck now takes
+the schematics of every block that it needs besides the column, the comparator included. The model bench builds
+its column deck from the same file, and reads ``$ROOT`` in it as the project's root.
+
+VBN after a wake and a re-wake
+------------------------------
+
+VBN is the master diode's own node and recovers from any charge put on it with a time constant of about 3 us
+(50 nA in weak inversion against about 4 pF of tail and mirror gates and the bench's 2 pF). Every tail and
+mirror unit on VBN sits behind a series switch on its drain. At wake the drains rise from vss to their working
+level and the gates take charge from VBN, and at sleep they give it back. In a block bench of bias, swing_ctrl,
+wl_level and sixteen comparators (schematics, tt), VBN stood 10.4 mV (2%) above its sleep level at the first
+wordline of a wake and 4.2 mV above it at the first wordline of a wake that came 2.7 us after EN fell in the
+middle of a read, and EN's fall took it 22.5 mV low. ``bias`` now carries a balance device of 80 um2 (w=10 l=8)
+with its gate on VBN and its source and drain on the inverted enable, whose channel takes and gives back about
+the same charge the other way round, and 10 pF of MIM capacitor on VBN. In the block bench VBN then stood within
+0.44% of its sleep level at each first wordline at the five corners (1.3 to 2.0 mV).
+
+The wake bench on the whole circuit at tt still gave 2.15% at the first wake, 0.58% after the cut-short read and
+0.57% at the re-wake (commit 1ba7dea, the drawn column of that commit). The extracted column couples its EN
+track to its VBN track by 5.88 fF, about 94 fF over sixteen columns, and EN's 1.8 V step puts about 170 fC on
+VBN at every wake, which the block bench did not have. The same extraction couples VBP by 4.36 fF to clki and by
+about 2 fF each to qp and qn in every column.
+
+Wake bench with a read cut short
+--------------------------------
+
+The wake bench woke twice and scored word 0 of each, so the state after EN fell in the middle of a read was
+never read through. It now reads in full with EN 30 ns before a CLK edge, then starts a read that EN cuts short
+with row 3 selected, and reads in full again 2.73 us later with EN 30 ns after an edge. Every word and the
+signature of both full reads are scored, the words of the read cut short as far as they came, and the swing is
+printed at the first and the last sense edge of both full reads. At tt every word and both signatures were
+right, and the swing was 204.5 and 170.6 mV at the first sense edges and 141.7 and 130.6 mV at the last ones
+(commit 1ba7dea): the replica swing falls over a read, well below the 184 mV reference that the block bench
+gives at tt. The reads are right with it.
+
+Step limit of the whole-circuit benches
+---------------------------------------
+
+The whole-circuit decks ran with a 2 ns step limit, which the co-simulation's 3 ns output delay had to exceed.
+The checkerboard read at tt took 705 s of CPU with it and 475 s with a 10 ns limit and the sequencer's delay at
+12 ns, with the same bits, signature and current (11.695 against 11.697 uA), and read right at ss_cold and ff_hot
+too (commit 76ed6f2 in scratch copies). The whole-circuit decks now run at 10 ns. SEL then reaches the drivers
+about 13 ns after CLK in those benches, after the row clock has opened, so the row changes when SEL arrives,
+still while the master holds and before precharge starts. The column and sense benches, which read the
+differential at the master's cut, keep their 2 ns limit, and the power bench runs the sequencer's own gates.
+
+Sequencer reset lost behind its clock gate
+------------------------------------------
+
+With the sequencer's clock stopped while EN is low, the flops saw no edge, and ``negedge EN`` fired neither in
+the testbench, which declared EN as 0, nor under d_cosim, so every output went unknown once EN rose. The reset
+now comes from a net, ``sleep = ~EN``, which d_cosim passes at time zero (checked with a small d_cosim deck), and
+the testbench starts EN at x and drives it to 0 at 1 ns, as at power-up.
+
+Decoded DONE and BOOST
+----------------------
+
+With SEL, ADDR and VALID decoded from a 5-bit step counter, DONE and BOOST decoded from it too could pass through
+a false state for a moment when several counter bits change at once (15 to 16). They reach the analog path as
+ANA_EN and BOOST without a latch, so DONE and ``started`` are flops of their own. SEL may still glitch for a
+moment after an edge, which the drivers' latch, still closed then, does not pass.
+
+Flops behind a weak clock driver
+--------------------------------
+
+In the first gate-level simulation one and2_0 drove the gated clock of 38 flops, and DONE rose at edge 16 instead
+of 22. Each gated clock has its own buffer in the bench netlist, and the flow builds a tree on each.
+
+Clock tree and port buffers of the first flow
+---------------------------------------------
+
+The 74 delay buffers of the first flow netlist were clkdlybuf4s15_1 cells that ``buffer_ports`` inserted during
+placement (18 on inputs, 57 on outputs), not hold repair, which found nothing to fix. ``DONT_BUFFER_PORTS = 1``
+removes them. The stock clock tree also put root and delay buffers on CLK to balance the clock gate's latch
+against the registers, and those ran while EN was low. The tree is now built on the two gated clocks alone, with
+clkbuf_4 and clkbuf_8 and no dummy loads: 175 cells, 40 flops, 2 latches and 8 clkbuf_4 against 280 cells, 61
+flops and 9 clkbuf_16, with setup slack 297.06 ns, hold slack 0.113 ns and no routing violation (``signoff sim``
+of the flow at commit a875beb).
+
+Flops at transistor level and the charge tolerance
+--------------------------------------------------
+
+With ngspice's default charge tolerance, bit 0 of the sequencer's step counter fell and rose again about 1 ns
+before the second gated clock edge in the power bench, and the read ran one edge late. At 1e-17 the run took 7
+CPU minutes to reach 1.005 us, and at 1e-16 every step was right through 6 us, at about 3.3 CPU minutes a
+simulated microsecond.
+
+Read path clock in sleep
+------------------------
+
+With the sequencer at transistor level the sleep bench at ff_hot drew 608 nA on VDDD with EN low, nearly all of
+it the boundary buffer on CLK charging the read path's clock net, which ran on while the sequencer's own clock
+was gated (sequencer 47.6 nA, of it 11.1 nA leakage and the rest its clock gate's latch following CLK). The read
+path's clock now comes through a kit and2 gated by ANA_EN, so it stops in sleep and after DONE.

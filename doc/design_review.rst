@@ -46,9 +46,12 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        so 2 to 34% of parts with 128 programmed cells would flag a good cell. The margin rows run without
        mismatch and cannot see it.
      - Costs test yield
-     - Cells are 6 um2 (w=1, l=6). The model is to carry cell and reference mismatch and print the
-       false-flag probability.
-     - Not built yet: the ``model`` bench and the margin mismatch make target stand in ``signoff/pending``.
+     - Cells are 6 um2 (w=1, l=6). The model carries cell and reference mismatch from a fixed-seed mismatch
+       run of its cell-current bench and prints the probability that a margin read flags a nominal cell on a
+       part with 128 programmed cells. It stays above the 0.1% budget at ss_cold and fs_cold
+       (``signoff/pending``).
+     - ``model`` bench at every corner (figure ``nominal_flag_log10``), and ``make margin-mismatch``, 30
+       fixed-seed samples of a column's margin read at tt and ss_cold, recorded in the design notes.
    * - 4
      - A plain inverter fed by a 25 nA node dwells about 130 ns near mid-rail, about 2 pC an edge, so the
        checkerboard, on which all 16 bits toggle every word, would draw about 30 uA.
@@ -101,9 +104,10 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        be optimistic by enough to hide a miss.
      - Blocks bitline_differential and first_word
      - Once ``rom_column`` has its layout key, the sign-off substitutes the extracted netlist in every bench
-       and labels the figures as extracted. Until then both rows are judged on the schematic and are listed
-       as open.
-     - Not built yet: the layout of ``rom_column`` stands in ``signoff/pending``.
+       and labels the figures as extracted. ``rom_column`` is drawn, and every whole-circuit bench, the
+       sense bench and the wordline loop bench read its extracted netlist.
+     - ``sense`` and ``wake`` at every corner on the extracted column (rows bitline_differential and
+       first_word), and ``column`` in the column's own configuration (row column_differential).
    * - 12
      - Measured at tt (sense bench): a programmed cell's differential fell from 174 mV at row 0 to 117 mV at
        row 15 while an unprogrammed one stayed at 183 to 188 mV. RBL fell at about 0.59 of a cell's rate,
