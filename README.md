@@ -11,14 +11,26 @@ current. Each bit is a contact-programmed NOR column with its own half-strength 
 per row, the cell's width at 2.2 times its length), a latched STSCL comparator and a clocked regenerative
 converter to CMOS. The wordline high level comes from a replica of the cell carrying a bias-derived current,
 driven onto the rail by matched source followers with a class-AB push, so the cell current tracks the bias.
-A margin read (TEST high) raises the reference to three quarters of a cell.
+Each wordline driver latches its select on a row clock that opens several nanoseconds after CLK rises, so the
+row changes only after every column's master has cut its input pair. A margin read (TEST high) raises the
+reference to three quarters of a cell. The sequencer counts rows with a 5-bit step counter decoded to SEL, and
+its clock, like the read path's, stops while EN is low and after DONE.
 
 The column is drawn by one Magic script from the kit's device generators (`layout/rom_column.tcl`), with
 BL and RBL in metal2 over their drains and a grounded shield between them. It is DRC clean in the kit's
-KLayout and Magic rules and matches its schematic in netgen. Every whole-circuit bench (reads, wake, sleep,
-sense, margin) and the wordline loop bench simulate the extracted column (capacitance only) with the other
-blocks as schematics, so first_word and bitline_differential are judged with the extracted column; the column's
-own configuration (`signoff/rom_column.toml`) simulates it at every corner as well.
+KLayout and Magic rules and matches its schematic in netgen. Every device column has a dummy at each end.
+Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
+simulate the extracted column (capacitance only) with the other blocks as schematics, so first_word and
+bitline_differential are judged with the extracted column. The column's own configuration
+(`signoff/rom_column.toml`) lists the drawn column alone and judges its row on the extraction at every corner.
+Its column bench takes the schematics of the bias, swing controller, wordline level, row clock, drivers and the
+stand-in comparators of the other columns itself, and the sign-off notes that those devices are in no layout.
+
+The active current is the whole IP's. The power bench runs the sequencer as its gate-level netlist of kit
+standard cells at transistor level on VDDD, made from `rtl/` by yosys at build time with the tt Liberty
+(`tools/seq_gates.tcl`, written as SPICE by `tools/gate_spice.py`). It has the flow's cells and flops but not the
+flow's clock trees, its buffer on EN, or tap and fill cells. The benches that run at every corner keep the
+sequencer in Icarus through ngspice's d_cosim.
 
 ![Column layout](doc/rom_column_layout.png)
 
@@ -26,6 +38,7 @@ own configuration (`signoff/rom_column.toml`) simulates it at every corner as we
  IBIAS ──► bias ──VBN──────────────► tails of every STSCL gate
             │ ├─ISW──► swing_ctrl ──VBP──► loads of every STSCL gate
             │ └─IREP─► wl_level ──VWL──► wl_driver x17 ──WL[15:0], MWL──┐
+ CLK, ANA_EN ──► row_clock ──ROWCLK──► wl_driver x17                    │
  EN ──┐                                                                ▼
  CLK ─┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──► rom_core: 16 x rom_column
  TEST ┘        ▲                                              (cells, reference slice,
