@@ -145,42 +145,42 @@ set sense_devices {
 
 # rest of the converter, clock gating and precharge ramp, in the bottom row
 set devices {
-    cv_cross_np nfet_01v8 0.84 0.5 cv_latch_p cv_latch_n cv_drain_p vss
-    cv_cross_nn nfet_01v8 0.84 0.5 cv_latch_n cv_latch_p cv_drain_n vss
-    cv_set_nh nfet_01v8 0.42 0.15 cv_held cv_held_n cv_set_mid vss
-    cv_set_nl nfet_01v8 0.42 0.15 cv_set_mid cv_latch_p vss vss
-    cv_reset_ne nfet_01v8 0.42 0.5 cv_held_n en cv_reset_top vss
-    cv_reset_nh nfet_01v8 0.42 0.15 cv_reset_top cv_held cv_reset_mid vss
-    cv_reset_nl nfet_01v8 0.42 0.15 cv_reset_mid cv_latch_n vss vss
-    cv_drive_n nfet_01v8 0.42 0.15 dout cv_held_n vss vss
+    enbp        pfet_01v8     0.42 1    enb en vdda vdda
+    enbn        nfet_01v8     0.42 1    enb en vss vss
+    pchup       pfet_01v8     0.42 0.15 pchb clki vdda vdda
+    pchdn       nfet_01v8     0.42 0.5  pchb ramp vss vss
+    clkip       pfet_01v8     0.42 1    clki clkb vdda vdda
+    clkin       nfet_01v8     0.42 1    clki clkb vss vss
+    rampreset   nfet_01v8     0.42 0.15 ramp clkb vss vss
+    ramp0       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
+    ramp1       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
+    rampon      pfet_01v8     0.42 1    rampsrc clkb vdda vdda
+    clkbnen     nfet_01v8     0.42 1    clkbm en vss vss
+    clkbn       nfet_01v8     0.42 1    clkb clk clkbm vss
+    clkbp       pfet_01v8     0.42 1    clkb clk vdda vdda
+    clkbpen     pfet_01v8     0.42 1    clkb en vdda vdda
+    cv_drive_n  nfet_01v8     0.42 0.15 dout cv_held_n vss vss
+    cv_drive_p  pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
+    cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
+    cv_reset_ph pfet_01v8_hvt 0.42 0.15 cv_held_n cv_held vdda vdda
+    cv_set_ph   pfet_01v8_hvt 0.42 0.15 cv_held cv_held_n vdda vdda
+    cv_reset_pl pfet_01v8_hvt 0.42 0.15 cv_held_n cv_latch_n vdda vdda
+    cv_reset_nl nfet_01v8     0.42 0.15 cv_reset_mid cv_latch_n vss vss
+    cv_reset_nh nfet_01v8     0.42 0.15 cv_reset_top cv_held cv_reset_mid vss
+    cv_reset_ne nfet_01v8     0.42 0.5  cv_held_n en cv_reset_top vss
+    cv_set_nh   nfet_01v8     0.42 0.15 cv_held cv_held_n cv_set_mid vss
+    cv_set_nl   nfet_01v8     0.42 0.15 cv_set_mid cv_latch_p vss vss
+    cv_set_pl   pfet_01v8_hvt 0.42 0.15 cv_held cv_latch_p vdda vdda
+    cv_reset_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n clkb vdda vdda
+    cv_sleep_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n en vdda vdda
+    cv_reset_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p clkb vdda vdda
     cv_cross_pp pfet_01v8_hvt 0.42 0.15 cv_latch_p cv_latch_n vdda vdda
     cv_cross_pn pfet_01v8_hvt 0.42 0.15 cv_latch_n cv_latch_p vdda vdda
-    cv_reset_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p clkb vdda vdda
-    cv_reset_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n clkb vdda vdda
-    cv_reset_dp pfet_01v8_hvt 0.42 0.15 cv_drain_p clkb vdda vdda
     cv_reset_dn pfet_01v8_hvt 0.42 0.15 cv_drain_n clkb vdda vdda
+    cv_reset_dp pfet_01v8_hvt 0.42 0.15 cv_drain_p clkb vdda vdda
+    cv_cross_np nfet_01v8     0.84 0.5  cv_latch_p cv_latch_n cv_drain_p vss
+    cv_cross_nn nfet_01v8     0.84 0.5  cv_latch_n cv_latch_p cv_drain_n vss
     cv_sleep_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p en vdda vdda
-    cv_sleep_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n en vdda vdda
-    cv_set_pl pfet_01v8_hvt 0.42 0.15 cv_held cv_latch_p vdda vdda
-    cv_set_ph pfet_01v8_hvt 0.42 0.15 cv_held cv_held_n vdda vdda
-    cv_reset_pl pfet_01v8_hvt 0.42 0.15 cv_held_n cv_latch_n vdda vdda
-    cv_reset_ph pfet_01v8_hvt 0.42 0.15 cv_held_n cv_held vdda vdda
-    cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
-    cv_drive_p pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
-    clkbn     nfet_01v8 0.42 1  clkb clk clkbm vss
-    clkbnen   nfet_01v8 0.42 1  clkbm en vss vss
-    clkin     nfet_01v8 0.42 1  clki clkb vss vss
-    enbn      nfet_01v8 0.42 1  enb en vss vss
-    rampreset nfet_01v8 0.42 0.15 ramp clkb vss vss
-    pchdn     nfet_01v8 0.42 0.5  pchb ramp vss vss
-    ramp0     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    ramp1     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    rampon    pfet_01v8 0.42 1  rampsrc clkb vdda vdda
-    pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
-    clkbp     pfet_01v8 0.42 1  clkb clk vdda vdda
-    clkbpen   pfet_01v8 0.42 1  clkb en vdda vdda
-    clkip     pfet_01v8 0.42 1  clki clkb vdda vdda
-    enbp      pfet_01v8 0.42 1  enb en vdda vdda
 }
 
 # array columns: outer ground, bitline over the cell drains, shield, reference bitline over the reference drains, outer ground
@@ -223,6 +223,17 @@ proc clear_x {x points} {
         }
         if {$clear} {return $x}
         set x [expr {$x + 0.05}]
+    }
+}
+
+# the free x nearest to x, either side
+proc nearest_x {x zones} {
+    set x [expr {round($x * 100.0) / 100.0}]
+    for {set step 0} {1} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [expr {$x + $sign * 0.05 * $step}]
+            if {[clear_x $candidate [list [list 0 $zones]]] == $candidate} {return $candidate}
+        }
     }
 }
 
@@ -311,6 +322,11 @@ proc stub {net sx sy kind ty} {
     lappend track_points($ty,$net) $sx
 }
 
+# nets that swing rail to rail every cycle
+proc is_switched {net} {
+    return [expr {$net in {clk clkb clki clkbm pchb ramp rampsrc} || [string match cv_* $net]}]
+}
+
 # Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
 # converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
 # The nets in upper take the tracks above all others: the bitline row's drops reach only those. The nets in
@@ -319,8 +335,9 @@ proc stub {net sx sy kind ty} {
 # each takes a track of its own.
 proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
     global track_y track_pitch
-    set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
+    set driven {vdda en enb vbn vbp vbd dout}
     set slots {}
+    set switched {}
     set first {}
     set later {}
     set top_first {}
@@ -331,13 +348,15 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
             continue
         } elseif {$net in $upper} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
+        } elseif {[is_switched $net]} {
+            lappend switched $item
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
     set shielded {}
     if {[llength $guarded]} {
         foreach net [concat guard_low $guarded guard_high] {lappend shielded [list $net -1e9 1e9]}
     }
-    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
+    foreach band [list [concat [lsort -real -index 1 $switched] [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
             [concat $shielded [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
         set floor [llength $slots]
         foreach item $band {
@@ -393,21 +412,16 @@ foreach key [array names span 1,*] {
     if {![info exists span(2,$net)]} continue
     set points [concat $span(1,$net) $span(2,$net)]
     set zones [expr {$net in $head_nets ? {1 2 h} : {1 2}}]
-    set x [clear_x [expr {([tcl::mathfunc::min {*}$points] + [tcl::mathfunc::max {*}$points]) / 2.0}] [list [list 0 $zones]]]
+    set low [expr {max([tcl::mathfunc::min {*}$span(1,$net)], [tcl::mathfunc::min {*}$span(2,$net)])}]
+    set high [expr {min([tcl::mathfunc::max {*}$span(1,$net)], [tcl::mathfunc::max {*}$span(2,$net)])}]
+    set x [nearest_x [expr {($low + $high) / 2.0}] $zones]
     reserve $x $zones
     lappend span(1,$net) $x
     lappend span(2,$net) $x
     lappend climbs $net $x
 }
-set x_end [expr {max($low_end, $sense_end, $x_riser) + 1.0}]
 foreach net $ports {
-    if {[info exists span(1,$net)]} {
-        lappend span(1,$net) [expr {$x_end + 1.0}]
-        set pin_channel($net) 1
-    } elseif {[info exists span(2,$net)]} {
-        lappend span(2,$net) [expr {$x_end + 1.0}]
-        set pin_channel($net) 2
-    }
+    set pin_channel($net) [expr {[info exists span(1,$net)] ? 1 : 2}]
 }
 set pin_channel(vss) 1
 set low_spans {}
@@ -534,16 +548,18 @@ foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(
 }
 
 # tracks and port pins
-foreach net $ports {lappend track_points($track_y($pin_channel($net),$net),$net) [expr {$x_end + 1.0}]}
 foreach key [array names track_points] {
     lassign [split $key ,] ty net
     set points [lsort -real $track_points($key)]
     set half [expr {$net in {vss vdda} ? 0.13 : 0.07}]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - $half}] [expr {[lindex $points end] + 0.3}] [expr {$ty + $half}]
 }
+
+# a port's pin sits on the end of its own track, so no track is drawn longer for it
 foreach net $ports {
     set ty $track_y($pin_channel($net),$net)
-    pin $net metal1 [expr {$x_end + 1.0}] [expr {$ty - 0.13}] [expr {$x_end + 1.3}] [expr {$ty + 0.13}]
+    set px [expr {[tcl::mathfunc::max {*}$track_points($ty,$net)] + 0.3}]
+    pin $net metal1 [expr {$px - 0.3}] [expr {$ty - 0.07}] $px [expr {$ty + 0.07}]
 }
 
 select top cell
