@@ -38,6 +38,15 @@ xref15 rbl wl15 vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.
 * margin device
 xmar rbl mwl vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=20 ad=0.2146 as=0.2146 pd=2.06 ps=2.06    $ a quarter cell; the kit's models stop at l=20.2, so the width is trimmed
 
+* End dummies, every terminal on vss. Each device column ends in a dummy of its own size at both ends,
+* because in weak inversion a few mV of systematic threshold shift on an end device moves the reference
+* to cell ratio by several percent and the margin read keeps only a quarter of a cell.
+xdummycell0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummycell1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummyref0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummyref1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummymar0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=20 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
+xdummymar1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=20 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
 
 * clock gated by en
 xclkbp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

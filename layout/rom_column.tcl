@@ -471,17 +471,35 @@ foreach {net x} $climbs {
     lappend track_points($track_y(2,$net),$net) $x
 }
 
-# cell array above the bitline channel
+# Cell array above the bitline channel. Every device column ends in a dummy of its own size at both ends,
+# because in weak inversion a few mV of systematic threshold shift on an end device moves the
+# reference-to-cell ratio by several percent. The margin device and its two dummies sit above the reference
+# column's top dummy, so the bitline stops at the last cell.
 set array_y0 [expr {$head_vss_top + 2.4}]
-set rows 19
+set rows 21
+set last_cell_row 16
+set margin_row 19
 set array_top [expr {$array_y0 + ($rows - 1) * $row_pitch + 1.0}]
 lassign [terminals nfet_01v8 $cell_w $cell_l] a yc pad
 lassign [terminals nfet_01v8 $ref_w $ref_l] ref_a ref_yc ref_pad
 lassign [terminals nfet_01v8 $margin_w $margin_l] margin_a margin_yc margin_pad
+
+# a dummy with drain, gate and source on one ground plate
+proc dummy {x y w l line_x} {
+    lassign [terminals nfet_01v8 $w $l] a yc pad
+    place nfet_01v8 $w $l $x $y
+    rect metal1 [expr {$x - $a - 0.115}] [expr {$y + $yc - $w / 2.0}] [expr {$x + $a + 0.115}] [expr {$y + $pad + 0.115}]
+    via $line_x [expr {$y + $yc}]
+}
+
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$array_y0 + $row * $row_pitch}]
-    set k [expr {$row - 2}]
-    if {$row == 1} {
+    set k [expr {$row - 1}]
+    if {$row > $last_cell_row + 1} {
+        if {$row != $margin_row} {
+            dummy $margin_x $y $margin_w $margin_l $x_margin_line
+            continue
+        }
         place nfet_01v8 $margin_w $margin_l $margin_x $y
         set gy [expr {$y + $margin_pad}]
         rect metal1 $x_left [expr {$gy - 0.115}] $margin_x [expr {$gy + 0.115}]
@@ -493,14 +511,13 @@ for {set row 0} {$row < $rows} {incr row} {
         via $x_margin_line $dy
         continue
     }
-    place nfet_01v8 $cell_w $cell_l 0 $y
-    set dy [expr {$y + $yc}]
-    if {$row == 0 || $row == $rows - 1} {
-        # end dummies, every terminal on vss
-        rect metal1 [expr {-$a - 0.115}] [expr {$dy - $cell_w / 2.0}] [expr {$a + 0.115}] [expr {$y + $pad + 0.115}]
-        via $x_outer_left $dy
+    if {$row == 0 || $row == $last_cell_row + 1} {
+        dummy 0 $y $cell_w $cell_l $x_outer_left
+        dummy $ref_x $y $ref_w $ref_l $x_ref_source
         continue
     }
+    place nfet_01v8 $cell_w $cell_l 0 $y
+    set dy [expr {$y + $yc}]
     via $x_bl $dy y
     shield_piece $x_shield $dy [expr {min($cell_w, $ref_w)}]
     rect metal1 $x_left [expr {$dy - 0.13}] [expr {-$a + 0.115}] [expr {$dy + 0.13}]
@@ -524,20 +541,22 @@ foreach tap_x [list $tap_left $tap_right] {
     tap_via $tap_x [expr {$array_y0 - 0.9}]
 }
 
-# array lines down to the head channel
+# array lines down to the head channel; each bitline ends at its last drain
+set bl_top [expr {$array_y0 + $last_cell_row * $row_pitch + $yc + 0.3}]
+set rbl_top [expr {$array_y0 + $margin_row * $row_pitch + $margin_yc + 0.3}]
 foreach {line_x net top} [list \
         $tap_left vss [expr {$array_y0 - 0.9}] $tap_right vss [expr {$array_y0 - 0.9}] \
-        $x_outer_left vss $array_top $x_bl bl $array_top $x_shield vss $array_top \
-        $x_rbl rbl $array_top $x_outer_right vss $array_top \
-        $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
-        $x_margin_line vss [expr {$array_y0 + $row_pitch + 0.3}]] {
+        $x_outer_left vss $array_top $x_bl bl $bl_top $x_shield vss $array_top \
+        $x_rbl rbl $rbl_top $x_outer_right vss $array_top \
+        $x_ref_source vss [expr {$array_y0 + ($last_cell_row + 1) * $row_pitch + 0.3}] \
+        $x_margin_line vss [expr {$array_y0 + ($rows - 1) * $row_pitch + 0.3}]] {
     set ty [expr {$net eq "vss" ? $head_vss_top : $track_y(3,$net)}]
     rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
     lappend track_points($ty,$net) $line_x
 }
-pin bl metal2 [expr {$x_bl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.07}] $array_top
-pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.07}] $array_top
+pin bl metal2 [expr {$x_bl - 0.07}] [expr {$bl_top - 0.3}] [expr {$x_bl + 0.07}] $bl_top
+pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$rbl_top - 0.3}] [expr {$x_rbl + 0.07}] $rbl_top
 
 # ground riser from the bottom channel to the bitline channel
 rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
