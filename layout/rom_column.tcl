@@ -324,6 +324,7 @@ proc stub {net sx sy kind ty} {
 
 # nets that swing rail to rail every cycle
 proc is_switched {net} {
+    set net [lindex [split $net .] 0]
     return [expr {$net in {clk clkb clki clkbm pchb ramp rampsrc} || [string match cv_* $net]}]
 }
 
@@ -402,22 +403,43 @@ foreach item [concat $sense_stubs $head_stubs] {
     set net [lindex $item 0]
     if {$net ni {vss bl rbl}} {lappend span(2,$net) [lindex $item 1]}
 }
+
+# A switched net that runs in the comparator channel anyway climbs once for each group of its bottom-row
+# devices, and its bottom-channel pieces (clkb.1, clkb.2) stay short.
+set grouped {}
+foreach item $low_stubs {
+    lassign $item net x
+    if {$net ne "vss"} {lappend points_of($net) $x}
+}
+foreach net [array names points_of] {
+    if {![is_switched $net] || ![info exists span(2,$net)]} continue
+    set part 1
+    set previous {}
+    foreach x [lsort -real $points_of($net)] {
+        if {$previous ne {} && $x - $previous > 6.0} {incr part}
+        set part_of($net,$x) $net.$part
+        set previous $x
+    }
+}
 foreach item $low_stubs {
     set net [lindex $item 0]
+    if {[info exists part_of($net,[lindex $item 1])]} {set net $part_of($net,[lindex $item 1])}
+    lappend grouped [lreplace $item 0 0 $net]
     if {$net ne "vss"} {lappend span(1,$net) [lindex $item 1]}
 }
+set low_stubs $grouped
 set climbs {}
 foreach key [array names span 1,*] {
     set net [lindex [split $key ,] 1]
-    if {![info exists span(2,$net)]} continue
-    set points [concat $span(1,$net) $span(2,$net)]
-    set zones [expr {$net in $head_nets ? {1 2 h} : {1 2}}]
-    set low [expr {max([tcl::mathfunc::min {*}$span(1,$net)], [tcl::mathfunc::min {*}$span(2,$net)])}]
-    set high [expr {min([tcl::mathfunc::max {*}$span(1,$net)], [tcl::mathfunc::max {*}$span(2,$net)])}]
+    set whole [lindex [split $net .] 0]
+    if {![info exists span(2,$whole)]} continue
+    set zones [expr {$whole in $head_nets ? {1 2 h} : {1 2}}]
+    set low [expr {max([tcl::mathfunc::min {*}$span(1,$net)], [tcl::mathfunc::min {*}$span(2,$whole)])}]
+    set high [expr {min([tcl::mathfunc::max {*}$span(1,$net)], [tcl::mathfunc::max {*}$span(2,$whole)])}]
     set x [nearest_x [expr {($low + $high) / 2.0}] $zones]
     reserve $x $zones
     lappend span(1,$net) $x
-    lappend span(2,$net) $x
+    lappend span(2,$whole) $x
     lappend climbs $net $x
 }
 foreach net $ports {
@@ -432,10 +454,10 @@ foreach key [array names span] {
 }
 
 # rows and channels from the bottom up
-set low_height [assign_tracks 1 $low_spans 2.4]
-set sense_y [expr {2.4 + $low_height + 2.8}]
-set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}] $head_nets {sa_mp sa_mn}]
-set head_y [expr {$sense_y + 2.4 + $upper_height + 2.8}]
+set low_height [assign_tracks 1 $low_spans 1.1]
+set sense_y [expr {1.1 + $low_height + 2.0}]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 1.6}] $head_nets {sa_mp sa_mn}]
+set head_y [expr {$sense_y + 1.6 + $upper_height + 2.8}]
 
 # bitline channel over the bitline devices, the bitlines between ground tracks
 set head_tracks {}
@@ -464,11 +486,12 @@ foreach item $head_stubs {
     stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
 }
 foreach {net x} $climbs {
-    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$net) + 0.16}]
+    set whole [lindex [split $net .] 0]
+    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$whole) + 0.16}]
     via $x $track_y(1,$net)
-    via $x $track_y(2,$net)
+    via $x $track_y(2,$whole)
     lappend track_points($track_y(1,$net),$net) $x
-    lappend track_points($track_y(2,$net),$net) $x
+    lappend track_points($track_y(2,$whole),$whole) $x
 }
 
 # Cell array above the bitline channel. Every device column ends in a dummy of its own size at both ends,
