@@ -310,16 +310,26 @@ proc draw_row {placed fills y x_start x_end} {
     rect locali [expr {$x_start - 0.08}] [expr {$y - 2.085}] [expr {$x_end + 0.08}] [expr {$y - 1.915}]
 }
 
+# a wire's end on its track, in first metal or through via2 to metal3
+proc land {net x ty} {
+    global metal3 track_points
+    if {[info exists metal3($ty,$net)]} {
+        rect metal2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+    } else {
+        via $x $ty
+    }
+    lappend track_points($ty,$net) $x
+}
+
 proc stub {net sx sy kind ty} {
-    global track_points
     switch $kind {
         tap {tap_via $sx $sy}
         sd {via $sx $sy y}
         default {via $sx $sy}
     }
     rect metal2 [expr {$sx - 0.07}] [expr {min($sy, $ty) - 0.16}] [expr {$sx + 0.07}] [expr {max($sy, $ty) + 0.16}]
-    via $sx $ty
-    lappend track_points($ty,$net) $sx
+    land $net $sx $ty
 }
 
 # nets that swing rail to rail every cycle
@@ -335,7 +345,8 @@ proc is_switched {net} {
 # the upper nets, so that no switched net runs beside one of them and not the other. Spanning the channel,
 # each takes a track of its own.
 proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
-    global track_y track_pitch
+    global track_y track_pitch metal3
+    set placed {}
     set driven {vdda en enb vbn vbp vbd dout}
     set slots {}
     set switched {}
@@ -375,6 +386,25 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
             if {$index == [llength $slots]} {lappend slots {}}
             lset slots $index [concat [lindex $slots $index] [list [list $low $high]]]
             set track_y($channel,$net) [expr {$bottom + $track_pitch * ($index + 1)}]
+            lappend placed [list $net $low $high [expr {$high - $low}] $index]
+        }
+    }
+
+    # Long switched tracks go up to metal3, clear of the dense first-metal channel, where a track beside a
+    # neighbour at minimum space carries about twice the capacitance. Metal3 is too wide for neighbouring
+    # slots, so a track stays in metal1 where the slot beside it already runs in metal3.
+    set raised {}
+    foreach item [lsort -real -decreasing -index 3 $placed] {
+        lassign $item net low high length index
+        if {![is_switched $net] || $length < 5.0} continue
+        set clear 1
+        foreach other $raised {
+            lassign $other other_low other_high other_index
+            if {abs($other_index - $index) == 1 && $low < $other_high + 0.6 && $high + 0.6 > $other_low} {set clear 0}
+        }
+        if {$clear} {
+            lappend raised [list $low $high $index]
+            set metal3($track_y($channel,$net),$net) 1
         }
     }
     set track_y($channel,vss) $bottom
@@ -488,10 +518,8 @@ foreach item $head_stubs {
 foreach {net x} $climbs {
     set whole [lindex [split $net .] 0]
     rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$whole) + 0.16}]
-    via $x $track_y(1,$net)
-    via $x $track_y(2,$whole)
-    lappend track_points($track_y(1,$net),$net) $x
-    lappend track_points($track_y(2,$whole),$whole) $x
+    land $net $x $track_y(1,$net)
+    land $whole $x $track_y(2,$whole)
 }
 
 # Cell array above the bitline channel. Every device column ends in a dummy of its own size at both ends,
@@ -593,6 +621,10 @@ foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(
 foreach key [array names track_points] {
     lassign [split $key ,] ty net
     set points [lsort -real $track_points($key)]
+    if {[info exists metal3($key)]} {
+        rect metal3 [expr {[lindex $points 0] - 0.165}] [expr {$ty - 0.165}] [expr {[lindex $points end] + 0.165}] [expr {$ty + 0.165}]
+        continue
+    }
     set half [expr {$net in {vss vdda} ? 0.13 : 0.07}]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - $half}] [expr {[lindex $points end] + 0.3}] [expr {$ty + $half}]
 }
@@ -600,8 +632,9 @@ foreach key [array names track_points] {
 # a port's pin sits on the end of its own track, so no track is drawn longer for it
 foreach net $ports {
     set ty $track_y($pin_channel($net),$net)
-    set px [expr {[tcl::mathfunc::max {*}$track_points($ty,$net)] + 0.3}]
-    pin $net metal1 [expr {$px - 0.3}] [expr {$ty - 0.07}] $px [expr {$ty + 0.07}]
+    set px [expr {[tcl::mathfunc::max {*}$track_points($ty,$net)] + 0.165}]
+    set layer [expr {[info exists metal3($ty,$net)] ? "metal3" : "metal1"}]
+    pin $net $layer [expr {$px - 0.3}] [expr {$ty - 0.07}] $px [expr {$ty + 0.07}]
 }
 
 select top cell
