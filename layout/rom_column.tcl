@@ -150,15 +150,15 @@ set devices {
     pchup       pfet_01v8     0.42 0.15 pchb clki vdda vdda
     pchdn       nfet_01v8     0.42 0.5  pchb ramp vss vss
     clkip       pfet_01v8     0.42 1    clki clkb vdda vdda
-    clkin       nfet_01v8     0.42 1    clki clkb vss vss
+    clkin       nfet_01v8     0.42 0.5  clki clkb vss vss
     rampreset   nfet_01v8     0.42 0.15 ramp clkb vss vss
     ramp0       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
     ramp1       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
     rampon      pfet_01v8     0.42 1    rampsrc clkb vdda vdda
     clkbnen     nfet_01v8     0.42 1    clkbm en vss vss
-    clkbn       nfet_01v8     0.42 1    clkb clk clkbm vss
-    clkbp       pfet_01v8     0.42 1    clkb clk vdda vdda
-    clkbpen     pfet_01v8     0.42 1    clkb en vdda vdda
+    clkbn       nfet_01v8     0.42 0.5  clkb clk clkbm vss
+    clkbp       pfet_01v8     0.42 0.5  clkb clk vdda vdda
+    clkbpen     pfet_01v8     0.42 0.5  clkb en vdda vdda
     cv_drive_n  nfet_01v8     0.42 0.15 dout cv_held_n vss vss
     cv_drive_p  pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
     cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
