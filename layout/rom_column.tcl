@@ -143,7 +143,8 @@ set sense_devices {
     cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
 }
 
-# rest of the converter, clock gating and precharge ramp, in the bottom row
+# Rest of the converter, clock gating and precharge ramp, in the bottom row. The order keeps the rail-to-rail
+# nets short: the clock gating sits under the master, the converter's drain pair under its input stage.
 set devices {
     enbp        pfet_01v8     0.42 1    enb en vdda vdda
     enbn        nfet_01v8     0.42 1    enb en vss vss
@@ -338,8 +339,9 @@ proc is_switched {net} {
     return [expr {$net in {clk clkb clki clkbm pchb ramp rampsrc} || [string match cv_* $net]}]
 }
 
-# Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
-# converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
+# Nets that do not overlap share a track, and ground runs along the bottom. The nets that swing rail to rail
+# every cycle go first, nearest the rows, because their stubs are charged on every clock, then the other inner
+# nets, then the driven ones.
 # The nets in upper take the tracks above all others: the bitline row's drops reach only those. The nets in
 # guarded, the master's outputs, take a track each between two ground tracks, guard_low and guard_high, under
 # the upper nets, so that no switched net runs beside one of them and not the other. Spanning the channel,
