@@ -392,9 +392,8 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
         }
     }
 
-    # Long switched tracks go up to metal3, clear of the dense first-metal channel, where a track beside a
-    # neighbour at minimum space carries about twice the capacitance. Metal3 is too wide for neighbouring
-    # slots, so a track stays in metal1 where the slot beside it already runs in metal3.
+    # Long switched tracks go up to metal3, clear of their neighbours in the first-metal channel. Metal3 is too
+    # wide for neighbouring slots, so a track stays in metal1 where the slot beside it already runs in metal3.
     set raised {}
     foreach item [lsort -real -decreasing -index 3 $placed] {
         lassign $item net low high length index
