@@ -143,44 +143,45 @@ set sense_devices {
     cv_foot   nfet_01v8 0.42 0.5  cv_foot en vss vss
 }
 
-# rest of the converter, clock gating and precharge ramp, in the bottom row
+# Rest of the converter, clock gating and precharge ramp, in the bottom row. The order keeps the rail-to-rail
+# nets short: the clock gating sits under the master, the converter's drain pair under its input stage.
 set devices {
-    cv_cross_np nfet_01v8 0.84 0.5 cv_latch_p cv_latch_n cv_drain_p vss
-    cv_cross_nn nfet_01v8 0.84 0.5 cv_latch_n cv_latch_p cv_drain_n vss
-    cv_set_nh nfet_01v8 0.42 0.15 cv_held cv_held_n cv_set_mid vss
-    cv_set_nl nfet_01v8 0.42 0.15 cv_set_mid cv_latch_p vss vss
-    cv_reset_ne nfet_01v8 0.42 0.5 cv_held_n en cv_reset_top vss
-    cv_reset_nh nfet_01v8 0.42 0.15 cv_reset_top cv_held cv_reset_mid vss
-    cv_reset_nl nfet_01v8 0.42 0.15 cv_reset_mid cv_latch_n vss vss
-    cv_drive_n nfet_01v8 0.42 0.15 dout cv_held_n vss vss
+    enbp        pfet_01v8     0.42 1    enb en vdda vdda
+    enbn        nfet_01v8     0.42 1    enb en vss vss
+    pchup       pfet_01v8     0.42 0.15 pchb clki vdda vdda
+    pchdn       nfet_01v8     0.42 0.5  pchb ramp vss vss
+    clkip       pfet_01v8     0.42 1    clki clkb vdda vdda
+    clkin       nfet_01v8     0.42 0.5  clki clkb vss vss
+    rampreset   nfet_01v8     0.42 0.15 ramp clkb vss vss
+    ramp0       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
+    ramp1       pfet_01v8     0.42 1    ramp vbd rampsrc vdda
+    rampon      pfet_01v8     0.42 1    rampsrc clkb vdda vdda
+    clkbnen     nfet_01v8     0.42 1    clkbm en vss vss
+    clkbn       nfet_01v8     0.42 0.5  clkb clk clkbm vss
+    clkbp       pfet_01v8     0.42 0.5  clkb clk vdda vdda
+    clkbpen     pfet_01v8     0.42 0.5  clkb en vdda vdda
+    cv_drive_n  nfet_01v8     0.42 0.15 dout cv_held_n vss vss
+    cv_drive_p  pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
+    cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
+    cv_reset_ph pfet_01v8_hvt 0.42 0.15 cv_held_n cv_held vdda vdda
+    cv_set_ph   pfet_01v8_hvt 0.42 0.15 cv_held cv_held_n vdda vdda
+    cv_reset_pl pfet_01v8_hvt 0.42 0.15 cv_held_n cv_latch_n vdda vdda
+    cv_reset_nl nfet_01v8     0.42 0.15 cv_reset_mid cv_latch_n vss vss
+    cv_reset_nh nfet_01v8     0.42 0.15 cv_reset_top cv_held cv_reset_mid vss
+    cv_reset_ne nfet_01v8     0.42 0.5  cv_held_n en cv_reset_top vss
+    cv_set_nh   nfet_01v8     0.42 0.15 cv_held cv_held_n cv_set_mid vss
+    cv_set_nl   nfet_01v8     0.42 0.15 cv_set_mid cv_latch_p vss vss
+    cv_set_pl   pfet_01v8_hvt 0.42 0.15 cv_held cv_latch_p vdda vdda
+    cv_reset_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n clkb vdda vdda
+    cv_sleep_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n en vdda vdda
+    cv_reset_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p clkb vdda vdda
     cv_cross_pp pfet_01v8_hvt 0.42 0.15 cv_latch_p cv_latch_n vdda vdda
     cv_cross_pn pfet_01v8_hvt 0.42 0.15 cv_latch_n cv_latch_p vdda vdda
-    cv_reset_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p clkb vdda vdda
-    cv_reset_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n clkb vdda vdda
-    cv_reset_dp pfet_01v8_hvt 0.42 0.15 cv_drain_p clkb vdda vdda
     cv_reset_dn pfet_01v8_hvt 0.42 0.15 cv_drain_n clkb vdda vdda
+    cv_reset_dp pfet_01v8_hvt 0.42 0.15 cv_drain_p clkb vdda vdda
+    cv_cross_np nfet_01v8     0.84 0.5  cv_latch_p cv_latch_n cv_drain_p vss
+    cv_cross_nn nfet_01v8     0.84 0.5  cv_latch_n cv_latch_p cv_drain_n vss
     cv_sleep_lp pfet_01v8_hvt 0.42 0.15 cv_latch_p en vdda vdda
-    cv_sleep_ln pfet_01v8_hvt 0.42 0.15 cv_latch_n en vdda vdda
-    cv_set_pl pfet_01v8_hvt 0.42 0.15 cv_held cv_latch_p vdda vdda
-    cv_set_ph pfet_01v8_hvt 0.42 0.15 cv_held cv_held_n vdda vdda
-    cv_reset_pl pfet_01v8_hvt 0.42 0.15 cv_held_n cv_latch_n vdda vdda
-    cv_reset_ph pfet_01v8_hvt 0.42 0.15 cv_held_n cv_held vdda vdda
-    cv_reset_pe pfet_01v8_hvt 0.42 0.15 cv_held_n en vdda vdda
-    cv_drive_p pfet_01v8_hvt 0.42 0.15 dout cv_held_n vdda vdda
-    clkbn     nfet_01v8 0.42 1  clkb clk clkbm vss
-    clkbnen   nfet_01v8 0.42 1  clkbm en vss vss
-    clkin     nfet_01v8 0.42 1  clki clkb vss vss
-    enbn      nfet_01v8 0.42 1  enb en vss vss
-    rampreset nfet_01v8 0.42 0.15 ramp clkb vss vss
-    pchdn     nfet_01v8 0.42 0.5  pchb ramp vss vss
-    ramp0     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    ramp1     pfet_01v8 0.42 1  ramp vbd rampsrc vdda
-    rampon    pfet_01v8 0.42 1  rampsrc clkb vdda vdda
-    pchup     pfet_01v8 0.42 0.15 pchb clki vdda vdda
-    clkbp     pfet_01v8 0.42 1  clkb clk vdda vdda
-    clkbpen   pfet_01v8 0.42 1  clkb en vdda vdda
-    clkip     pfet_01v8 0.42 1  clki clkb vdda vdda
-    enbp      pfet_01v8 0.42 1  enb en vdda vdda
 }
 
 # array columns: outer ground, bitline over the cell drains, shield, reference bitline over the reference drains, outer ground
@@ -223,6 +224,17 @@ proc clear_x {x points} {
         }
         if {$clear} {return $x}
         set x [expr {$x + 0.05}]
+    }
+}
+
+# the free x nearest to x, either side
+proc nearest_x {x zones} {
+    set x [expr {round($x * 100.0) / 100.0}]
+    for {set step 0} {1} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [expr {$x + $sign * 0.05 * $step}]
+            if {[clear_x $candidate [list [list 0 $zones]]] == $candidate} {return $candidate}
+        }
     }
 }
 
@@ -299,45 +311,72 @@ proc draw_row {placed fills y x_start x_end} {
     rect locali [expr {$x_start - 0.08}] [expr {$y - 2.085}] [expr {$x_end + 0.08}] [expr {$y - 1.915}]
 }
 
+# a wire's end on its track, in first metal or through via2 to metal3
+proc land {net x ty} {
+    global metal3 track_points
+    if {[info exists metal3($ty,$net)]} {
+        rect metal2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        rect via2 [expr {$x - 0.14}] [expr {$ty - 0.14}] [expr {$x + 0.14}] [expr {$ty + 0.14}]
+    } else {
+        via $x $ty
+    }
+    lappend track_points($ty,$net) $x
+}
+
 proc stub {net sx sy kind ty} {
-    global track_points
     switch $kind {
         tap {tap_via $sx $sy}
         sd {via $sx $sy y}
         default {via $sx $sy}
     }
     rect metal2 [expr {$sx - 0.07}] [expr {min($sy, $ty) - 0.16}] [expr {$sx + 0.07}] [expr {max($sy, $ty) + 0.16}]
-    via $sx $ty
-    lappend track_points($ty,$net) $sx
+    land $net $sx $ty
 }
 
-# Nets that do not overlap share a track, and ground runs along the bottom. Inner nets of the comparator,
-# converter and precharge ramp go first, nearest the rows, because short stubs keep the slow nodes light.
+# nets that swing rail to rail every cycle
+proc is_switched {net} {
+    set net [lindex [split $net .] 0]
+    return [expr {$net in {clk clkb clki clkbm pchb ramp rampsrc} || [string match cv_* $net]}]
+}
+
+# Nets that do not overlap share a track, and ground runs along the bottom. The nets that swing rail to rail
+# every cycle go first, nearest the rows, because their stubs are charged on every clock, then the other inner
+# nets, then the driven ones.
 # The nets in upper take the tracks above all others: the bitline row's drops reach only those. The nets in
 # guarded, the master's outputs, take a track each between two ground tracks, guard_low and guard_high, under
 # the upper nets, so that no switched net runs beside one of them and not the other. Spanning the channel,
 # each takes a track of its own.
-proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
-    global track_y track_pitch
-    set driven {vdda clk clkb clki en enb vbn vbp vbd dout}
+proc assign_tracks {channel spans bottom {upper {}} {guarded {}} {bias {}}} {
+    global track_y track_pitch metal3
+    set placed {}
+    set driven {vdda en enb vbn vbp vbd dout}
     set slots {}
+    set switched {}
     set first {}
     set later {}
     set top_first {}
     set top_later {}
     foreach {net points} $spans {
         set item [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-        if {$net in $guarded} {
+        if {$net in $guarded || $net in $bias} {
             continue
         } elseif {$net in $upper} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
+        } elseif {[is_switched $net]} {
+            lappend switched $item
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
+    # the supply takes the top track, between the row above and the enable
+    set later [lsort -real -index 1 $later]
+    set later [concat [lsearch -all -inline -not -index 0 $later vdda] [lsearch -all -inline -index 0 $later vdda]]
     set shielded {}
     if {[llength $guarded]} {
         foreach net [concat guard_low $guarded guard_high] {lappend shielded [list $net -1e9 1e9]}
     }
-    foreach band [list [concat [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
+    foreach net $bias {
+        lappend shielded [list $net -1e9 1e9] [list guard_$net -1e9 1e9]
+    }
+    foreach band [list [concat [lsort -real -index 1 $switched] [lsort -real -index 1 $first] $later] \
             [concat $shielded [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
         set floor [llength $slots]
         foreach item $band {
@@ -355,6 +394,24 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
             if {$index == [llength $slots]} {lappend slots {}}
             lset slots $index [concat [lindex $slots $index] [list [list $low $high]]]
             set track_y($channel,$net) [expr {$bottom + $track_pitch * ($index + 1)}]
+            lappend placed [list $net $low $high [expr {$high - $low}] $index]
+        }
+    }
+
+    # Long switched tracks go up to metal3, clear of their neighbours in the first-metal channel. Metal3 is too
+    # wide for neighbouring slots, so a track stays in metal1 where the slot beside it already runs in metal3.
+    set raised {}
+    foreach item [lsort -real -decreasing -index 3 $placed] {
+        lassign $item net low high length index
+        if {![is_switched $net] || $length < 5.0} continue
+        set clear 1
+        foreach other $raised {
+            lassign $other other_low other_high other_index
+            if {abs($other_index - $index) == 1 && $low < $other_high + 0.6 && $high + 0.6 > $other_low} {set clear 0}
+        }
+        if {$clear} {
+            lappend raised [list $low $high $index]
+            set metal3($track_y($channel,$net),$net) 1
         }
     }
     set track_y($channel,vss) $bottom
@@ -374,6 +431,13 @@ foreach net $head_nets {lappend down_zones $net {2 h}}
 lassign [arrange $head_devices $x_left h $up_zones] head_placed head_stubs head_end head_fills
 lassign [arrange $sense_devices $x_left 2 $down_zones] sense_placed sense_stubs sense_end sense_fills
 lassign [arrange $devices $x_left 1] low_placed low_stubs low_end low_fills
+# climbs keep clear of the bias devices' gates
+set reserved(c) {}
+foreach {name model w l drain gate source body} $sense_devices device $sense_placed {
+    if {$gate ni {vbn vbp}} continue
+    set cx [lindex $device 3]
+    for {set x [expr {$cx - $l / 2.0 - 0.2}]} {$x <= $cx + $l / 2.0 + 0.2} {set x [expr {$x + 0.4}]} {reserve $x c}
+}
 set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] [list [list 0 {1 2 h 3}]]]
 reserve $x_riser {1 2 h 3}
 
@@ -383,31 +447,83 @@ foreach item [concat $sense_stubs $head_stubs] {
     set net [lindex $item 0]
     if {$net ni {vss bl rbl}} {lappend span(2,$net) [lindex $item 1]}
 }
+
+# Nets that swing or step next to the bias lines run whole in the bottom channel, and each group of their
+# comparator-row devices gets a short piece of comparator-channel track (clkb.1, clkb.2) with a climb of its
+# own. Their tracks then stop short of the bias stubs, which cross the whole comparator channel: every such
+# crossing adds about 0.07 fF.
+set local {clkb en}
+set local_parts {}
+set local_climbs {}
+foreach net $local {
+    if {![info exists span(2,$net)]} continue
+    set part 0
+    set previous {}
+    foreach x [lsort -real $span(2,$net)] {
+        if {$previous eq {} || $x - $previous > 6.0} {incr part}
+        set upper_part($net,$x) $net.$part
+        lappend span(2,$net.$part) $x
+        set previous $x
+    }
+    unset span(2,$net)
+    for {set index 1} {$index <= $part} {incr index} {lappend local_parts $net.$index}
+}
+set renamed {}
+foreach item $sense_stubs {
+    lassign $item net x
+    if {[info exists upper_part($net,$x)]} {set item [lreplace $item 0 0 $upper_part($net,$x)]}
+    lappend renamed $item
+}
+set sense_stubs $renamed
+
+# Any other switched net that runs in the comparator channel climbs once for each group of its bottom-row
+# devices, and its bottom-channel pieces stay short.
+set grouped {}
+foreach item $low_stubs {
+    lassign $item net x
+    if {$net ne "vss"} {lappend points_of($net) $x}
+}
+foreach net [array names points_of] {
+    if {![is_switched $net] || ![info exists span(2,$net)] || $net in $local} continue
+    set part 1
+    set previous {}
+    foreach x [lsort -real $points_of($net)] {
+        if {$previous ne {} && $x - $previous > 6.0} {incr part}
+        set part_of($net,$x) $net.$part
+        set previous $x
+    }
+}
 foreach item $low_stubs {
     set net [lindex $item 0]
+    if {[info exists part_of($net,[lindex $item 1])]} {set net $part_of($net,[lindex $item 1])}
+    lappend grouped [lreplace $item 0 0 $net]
     if {$net ne "vss"} {lappend span(1,$net) [lindex $item 1]}
 }
+set low_stubs $grouped
 set climbs {}
 foreach key [array names span 1,*] {
     set net [lindex [split $key ,] 1]
-    if {![info exists span(2,$net)]} continue
-    set points [concat $span(1,$net) $span(2,$net)]
-    set zones [expr {$net in $head_nets ? {1 2 h} : {1 2}}]
-    set x [clear_x [expr {([tcl::mathfunc::min {*}$points] + [tcl::mathfunc::max {*}$points]) / 2.0}] [list [list 0 $zones]]]
+    set whole [lindex [split $net .] 0]
+    if {![info exists span(2,$whole)]} continue
+    set zones [expr {$whole in $head_nets ? {1 2 h c} : {1 2 c}}]
+    set low [expr {max([tcl::mathfunc::min {*}$span(1,$net)], [tcl::mathfunc::min {*}$span(2,$whole)])}]
+    set high [expr {min([tcl::mathfunc::max {*}$span(1,$net)], [tcl::mathfunc::max {*}$span(2,$whole)])}]
+    set x [nearest_x [expr {($low + $high) / 2.0}] $zones]
     reserve $x $zones
     lappend span(1,$net) $x
-    lappend span(2,$net) $x
+    lappend span(2,$whole) $x
     lappend climbs $net $x
 }
-set x_end [expr {max($low_end, $sense_end, $x_riser) + 1.0}]
+foreach part $local_parts {
+    set whole [lindex [split $part .] 0]
+    set x [nearest_x [expr {([tcl::mathfunc::min {*}$span(2,$part)] + [tcl::mathfunc::max {*}$span(2,$part)]) / 2.0}] {1 2 c}]
+    reserve $x {1 2}
+    lappend span(1,$whole) $x
+    lappend span(2,$part) $x
+    lappend local_climbs $whole $part $x
+}
 foreach net $ports {
-    if {[info exists span(1,$net)]} {
-        lappend span(1,$net) [expr {$x_end + 1.0}]
-        set pin_channel($net) 1
-    } elseif {[info exists span(2,$net)]} {
-        lappend span(2,$net) [expr {$x_end + 1.0}]
-        set pin_channel($net) 2
-    }
+    set pin_channel($net) [expr {[info exists span(1,$net)] ? 1 : 2}]
 }
 set pin_channel(vss) 1
 set low_spans {}
@@ -418,10 +534,10 @@ foreach key [array names span] {
 }
 
 # rows and channels from the bottom up
-set low_height [assign_tracks 1 $low_spans 2.4]
-set sense_y [expr {2.4 + $low_height + 2.8}]
-set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 2.4}] $head_nets {sa_mp sa_mn}]
-set head_y [expr {$sense_y + 2.4 + $upper_height + 2.8}]
+set low_height [assign_tracks 1 $low_spans 1.1]
+set sense_y [expr {1.1 + $low_height + 2.0}]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 1.6}] $head_nets {sa_mp sa_mn} {vbp vbn}]
+set head_y [expr {$sense_y + 1.6 + $upper_height + 2.8}]
 
 # bitline channel over the bitline devices, the bitlines between ground tracks
 set head_tracks {}
@@ -449,25 +565,47 @@ foreach item $head_stubs {
     set channel [expr {$net in {bl rbl vss} ? 3 : 2}]
     stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
 }
+foreach {whole part x} $local_climbs {
+    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$whole) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$part) + 0.16}]
+    land $whole $x $track_y(1,$whole)
+    land $part $x $track_y(2,$part)
+}
 foreach {net x} $climbs {
-    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$net) + 0.16}]
-    via $x $track_y(1,$net)
-    via $x $track_y(2,$net)
-    lappend track_points($track_y(1,$net),$net) $x
-    lappend track_points($track_y(2,$net),$net) $x
+    set whole [lindex [split $net .] 0]
+    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$net) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$whole) + 0.16}]
+    land $net $x $track_y(1,$net)
+    land $whole $x $track_y(2,$whole)
 }
 
-# cell array above the bitline channel
+# Cell array above the bitline channel. Every device column ends in a dummy of its own size at both ends,
+# because in weak inversion a few mV of systematic threshold shift on an end device moves the
+# reference-to-cell ratio by several percent. The margin device and its two dummies sit above the reference
+# column's top dummy, so the bitline stops at the last cell.
 set array_y0 [expr {$head_vss_top + 2.4}]
-set rows 19
+set rows 21
+set last_cell_row 16
+set margin_row 19
 set array_top [expr {$array_y0 + ($rows - 1) * $row_pitch + 1.0}]
 lassign [terminals nfet_01v8 $cell_w $cell_l] a yc pad
 lassign [terminals nfet_01v8 $ref_w $ref_l] ref_a ref_yc ref_pad
 lassign [terminals nfet_01v8 $margin_w $margin_l] margin_a margin_yc margin_pad
+
+# a dummy with drain, gate and source on one ground plate
+proc dummy {x y w l line_x} {
+    lassign [terminals nfet_01v8 $w $l] a yc pad
+    place nfet_01v8 $w $l $x $y
+    rect metal1 [expr {$x - $a - 0.115}] [expr {$y + $yc - $w / 2.0}] [expr {$x + $a + 0.115}] [expr {$y + $pad + 0.115}]
+    via $line_x [expr {$y + $yc}]
+}
+
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$array_y0 + $row * $row_pitch}]
-    set k [expr {$row - 2}]
-    if {$row == 1} {
+    set k [expr {$row - 1}]
+    if {$row > $last_cell_row + 1} {
+        if {$row != $margin_row} {
+            dummy $margin_x $y $margin_w $margin_l $x_margin_line
+            continue
+        }
         place nfet_01v8 $margin_w $margin_l $margin_x $y
         set gy [expr {$y + $margin_pad}]
         rect metal1 $x_left [expr {$gy - 0.115}] $margin_x [expr {$gy + 0.115}]
@@ -479,14 +617,13 @@ for {set row 0} {$row < $rows} {incr row} {
         via $x_margin_line $dy
         continue
     }
-    place nfet_01v8 $cell_w $cell_l 0 $y
-    set dy [expr {$y + $yc}]
-    if {$row == 0 || $row == $rows - 1} {
-        # end dummies, every terminal on vss
-        rect metal1 [expr {-$a - 0.115}] [expr {$dy - $cell_w / 2.0}] [expr {$a + 0.115}] [expr {$y + $pad + 0.115}]
-        via $x_outer_left $dy
+    if {$row == 0 || $row == $last_cell_row + 1} {
+        dummy 0 $y $cell_w $cell_l $x_outer_left
+        dummy $ref_x $y $ref_w $ref_l $x_ref_source
         continue
     }
+    place nfet_01v8 $cell_w $cell_l 0 $y
+    set dy [expr {$y + $yc}]
     via $x_bl $dy y
     shield_piece $x_shield $dy [expr {min($cell_w, $ref_w)}]
     rect metal1 $x_left [expr {$dy - 0.13}] [expr {-$a + 0.115}] [expr {$dy + 0.13}]
@@ -510,40 +647,49 @@ foreach tap_x [list $tap_left $tap_right] {
     tap_via $tap_x [expr {$array_y0 - 0.9}]
 }
 
-# array lines down to the head channel
+# array lines down to the head channel; each bitline ends at its last drain
+set bl_top [expr {$array_y0 + $last_cell_row * $row_pitch + $yc + 0.3}]
+set rbl_top [expr {$array_y0 + $margin_row * $row_pitch + $margin_yc + 0.3}]
 foreach {line_x net top} [list \
         $tap_left vss [expr {$array_y0 - 0.9}] $tap_right vss [expr {$array_y0 - 0.9}] \
-        $x_outer_left vss $array_top $x_bl bl $array_top $x_shield vss $array_top \
-        $x_rbl rbl $array_top $x_outer_right vss $array_top \
-        $x_ref_source vss [expr {$array_y0 + ($rows - 2) * $row_pitch + 0.3}] \
-        $x_margin_line vss [expr {$array_y0 + $row_pitch + 0.3}]] {
+        $x_outer_left vss $array_top $x_bl bl $bl_top $x_shield vss $array_top \
+        $x_rbl rbl $rbl_top $x_outer_right vss $array_top \
+        $x_ref_source vss [expr {$array_y0 + ($last_cell_row + 1) * $row_pitch + 0.3}] \
+        $x_margin_line vss [expr {$array_y0 + ($rows - 1) * $row_pitch + 0.3}]] {
     set ty [expr {$net eq "vss" ? $head_vss_top : $track_y(3,$net)}]
     rect metal2 [expr {$line_x - 0.07}] [expr {$ty - 0.16}] [expr {$line_x + 0.07}] $top
     via $line_x $ty
     lappend track_points($ty,$net) $line_x
 }
-pin bl metal2 [expr {$x_bl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_bl + 0.07}] $array_top
-pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$array_top - 0.3}] [expr {$x_rbl + 0.07}] $array_top
+pin bl metal2 [expr {$x_bl - 0.07}] [expr {$bl_top - 0.3}] [expr {$x_bl + 0.07}] $bl_top
+pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$rbl_top - 0.3}] [expr {$x_rbl + 0.07}] $rbl_top
 
 # ground riser from the bottom channel to the bitline channel
 rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
-foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(2,guard_high) $head_vss_low $head_vss_mid $head_vss_top] {
+foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(2,guard_high) $track_y(2,guard_vbp) $track_y(2,guard_vbn) $head_vss_low $head_vss_mid $head_vss_top] {
     via $x_riser $ty
     lappend track_points($ty,vss) $x_riser
     lappend track_points($ty,vss) $x_left
 }
 
 # tracks and port pins
-foreach net $ports {lappend track_points($track_y($pin_channel($net),$net),$net) [expr {$x_end + 1.0}]}
 foreach key [array names track_points] {
     lassign [split $key ,] ty net
     set points [lsort -real $track_points($key)]
+    if {[info exists metal3($key)]} {
+        rect metal3 [expr {[lindex $points 0] - 0.165}] [expr {$ty - 0.165}] [expr {[lindex $points end] + 0.165}] [expr {$ty + 0.165}]
+        continue
+    }
     set half [expr {$net in {vss vdda} ? 0.13 : 0.07}]
     rect metal1 [expr {[lindex $points 0] - 0.3}] [expr {$ty - $half}] [expr {[lindex $points end] + 0.3}] [expr {$ty + $half}]
 }
+
+# a port's pin sits on the end of its own track, so no track is drawn longer for it
 foreach net $ports {
     set ty $track_y($pin_channel($net),$net)
-    pin $net metal1 [expr {$x_end + 1.0}] [expr {$ty - 0.13}] [expr {$x_end + 1.3}] [expr {$ty + 0.13}]
+    set px [expr {[tcl::mathfunc::max {*}$track_points($ty,$net)] + 0.165}]
+    set layer [expr {[info exists metal3($ty,$net)] ? "metal3" : "metal1"}]
+    pin $net $layer [expr {$px - 0.3}] [expr {$ty - 0.07}] $px [expr {$ty + 0.07}]
 }
 
 select top cell
