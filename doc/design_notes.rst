@@ -664,3 +664,28 @@ With the sequencer at transistor level the sleep bench at ff_hot drew 608 nA on 
 it the boundary buffer on CLK charging the read path's clock net, which ran on while the sequencer's own clock
 was gated (sequencer 47.6 nA, of it 11.1 nA leakage and the rest its clock gate's latch following CLK). The read
 path's clock now comes through a kit and2 gated by ANA_EN, so it stops in sleep and after DONE.
+
+Switched wiring of the drawn column
+-----------------------------------
+
+The first drawn column carried 226.6 fF a column of wiring on the nets that switch every cycle. Reordering the
+bottom row (clock gating under the master, the converter's drain pair under its input stage), giving
+rail-to-rail nets the tracks nearest their row, climbing at the nearest free x on either side and running long
+switched tracks in metal3 brought it to 127.4 fF, and the checkerboard read at tt from 11.70 to 9.09 uA (``signoff
+sim``, commit c48a8f1's geometry). A climb search that stepped only right first pushed clki and the converter's
+drains to the column's edge. A via2 drawn at its 0.2 um cut gave 174 Magic DRC errors, since Magic draws via2 at
+the cut plus its enclosure. The converter's input stage moved into the bottom row raised qp and qn from 18 to 27
+fF and was put back. Each terminal costs about 0.85 fF of stub, vias and contact, so about 70 fF is set before
+any track is drawn, and the 60 fF limit needs the clocked switches side by side and abutting devices
+(``signoff/pending``).
+
+Bias lines beside the enable track
+----------------------------------
+
+VBN ran beside EN for about 65 um in the comparator channel, 5.2 fF a column, and VBP was crossed by the EN and
+clkb tracks. Both now run between ground tracks above the master's outputs, clkb and en run whole in the bottom
+channel with short local pieces, climbs keep off the bias devices' gates, and vdda takes the bottom channel's top
+track. VBN couples 0.20 fF to EN (commit 6a40dd0). A metal1 track crossed by a metal2 wire couples 0.073 fF in
+Magic's extraction. VBP keeps about 2 fF to qp and qn and 1.3 to 1.5 fF to the master's outputs through the
+loads' own gate-to-well capacitance, since each load's well is tied to its drain. The column differential was
+143.2 mV at tt and 133.3 mV at ss_cold with it.

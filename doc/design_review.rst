@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed against the specification before design work started, by reviewers who had no
 part in it and who worked concrete cases by hand. A second reading of the plan added two cases on verification
 (rows 10 and 11), and a review of the first read path, with its netlists, benches and waveforms, added rows 12 to
-17. Each finding is listed with the case that failed, its effect, the fix taken and the run that
+17. A review of the signed-off read path added rows 18 to 25. Each finding is listed with the case that failed, its effect, the fix taken and the run that
 now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
 
 .. list-table::
@@ -150,3 +150,66 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
      - Costs test yield
      - Follows from row 12, whose fix puts the reference back at half a cell.
      - ``make margin-mismatch``, 30 fixed-seed samples of a column's margin read at tt and ss_cold. Its records are in the design notes: 6 of 60 samples flagged nominal cells until the master's input pair was cut from its outputs while it holds, 1 of 60 after (commit 19fd83e, ``signoff/pending``).
+   * - 18
+     - Measured: the flow's netlist of the first sequencer (280 cells for 61 flops, 74 delay buffers, 9
+       clkbuf_16) drew 3.28 uA during a read and 2.44 uA with EN low at tt, at transistor level, while the
+       active row's bench ran the sequencer in Icarus. The whole IP drew about 15 uA against 12 uA.
+     - Blocks active_current
+     - 40 flops and 2 latches: a step counter decoded to SEL, ADDR and VALID, two clock gates (EN and DONE,
+       and the 16 capture edges), no port buffers and a clock tree on the gated clocks only. The power bench
+       runs the sequencer as its gate-level netlist of kit cells at transistor level. The read path's clock
+       passes a kit and2 gated by ANA_EN.
+     - ``power`` at tt (rows active_current, power_read_correct, power_signature), ``sleep`` at ff_hot
+       (``digital_current_na`` printed), ``flow`` and ``logic``.
+   * - 19
+     - Measured by the extraction: about 225 fF a column of wiring on nets switched at full swing every
+       cycle, 6.5 uA of the 11.69 uA at 16 columns.
+     - Blocks the stretch row, and with row 18 the binding one
+     - Placement and track order brought it to 129.6 fF a column, above the 60 fF limit
+       (``signoff/pending``, column_switched_wiring). The checkerboard read at tt fell from 11.70 to 9.09 uA
+       with the first of the two layout rounds.
+     - ``power`` at tt (rows active_current, active_current_stretch).
+   * - 20
+     - Simulated at sf_hot: EN falling in the middle of a read kicked VBN 47 mV low, still 31 mV low 2.7 us
+       later, and the second wake's swing fell from 193 to 164 mV. The wake bench scored word 0 only.
+     - Costs margin in a state no row covered
+     - A charge-balance device and 10 pF of MIM capacitance on VBN in ``bias``, and VBN's track in the
+       column shielded from EN (5.2 fF of coupling a column down to 0.2 fF). The wake bench reads in full,
+       is cut short by EN, and reads in full again 2.73 us later.
+     - ``wake`` at every corner (rows rewake_all_bits, rewake_signature, rewake_bias_settled, first_word,
+       first_word_correct; ``swing_last_mv`` printed).
+   * - 21
+     - Read from the column bench's waveforms: the falling wordline took 66 to 80 mV from a 1's differential
+       within 30 ns of the sense edge, while the benches moved SEL about 4 ns after CLK.
+     - Blocks bitline_differential on silicon
+     - Each driver latches SEL on a row clock that opens 6.9 to 14.3 ns after CLK, after every master has cut
+       its input pair. The column and sense benches launch SEL at the CLK edge from a kit multiplexer and read
+       the differential at each column's cut. With the latch opened at the edge the column read 97.8 mV.
+     - ``column`` and ``sense`` at every corner (rows column_differential, bitline_differential), and
+       ``power`` with the sequencer's own flops.
+   * - 22
+     - Read from the layout script: the margin device's row left cell row 0 with an empty row beside it,
+       and the reference devices had no dummy at either end.
+     - Costs margin and yield on the end rows
+     - A dummy of its own size at both ends of the cell, reference and margin columns, the margin device above
+       the reference column's top dummy.
+     - LVS of the drawn column, ``tests/test_rom_column.py``, ``column`` at every corner.
+   * - 23
+     - Measured: the column's configuration listed the undrawn blocks, so its row was held open as a tool
+       item.
+     - The open item's reason did not hold
+     - The configuration lists the drawn column alone, and the column bench includes the other schematics.
+     - ``signoff run signoff/rom_column.toml`` (row column_differential on the extraction).
+   * - 24
+     - Worked from the run times: a transistor-level sequencer in every whole-circuit bench would take the
+       sign-off to about 200 minutes.
+     - Blocks every landing
+     - Only the power bench, at tt, runs the sequencer at transistor level, with KLU and a charge tolerance of
+       1e-15. The whole-circuit benches run with a 10 ns step limit, and the sense bench reads one column.
+     - The clean-clone ``.ci/run`` time, recorded in the design notes.
+   * - 25
+     - Worked from the Liberty: a flop costs about 47 fJ a cycle on its clock, and the budget left out the
+       device capacitance of the switched nets and undercounted wl_level and the bias.
+     - Costs margin to active_current
+     - Fewest flops and gated clocks, as in row 18. The stretch row is not expected from this design.
+     - ``power`` at tt.
