@@ -682,10 +682,15 @@ any track is drawn, and the 60 fF limit needs the clocked switches side by side 
 Bias lines beside the enable track
 ----------------------------------
 
-VBN ran beside EN for about 65 um in the comparator channel, 5.2 fF a column, and VBP was crossed by the EN and
-clkb tracks. Both now run between ground tracks above the master's outputs, clkb and en run whole in the bottom
-channel with short local pieces, climbs keep off the bias devices' gates, and vdda takes the bottom channel's top
-track. VBN couples 0.20 fF to EN (commit 6a40dd0). A metal1 track crossed by a metal2 wire couples 0.073 fF in
-Magic's extraction. VBP keeps about 2 fF to qp and qn and 1.3 to 1.5 fF to the master's outputs through the
-loads' own gate-to-well capacitance, since each load's well is tied to its drain. The column differential was
-143.2 mV at tt and 133.3 mV at ss_cold with it.
+VBN runs beside EN for about 65 um in the comparator channel, 5.2 fF a column, and VBP is crossed by the EN
+and clkb tracks. A second layout ran both bias lines between ground tracks above the master's outputs, clkb and
+en whole in the bottom channel with short local pieces, and vdda on the bottom channel's top track. VBN then
+coupled 0.20 fF to EN, and the column bench read 143.2 mV at tt and 133.3 mV at ss_cold, DRC and LVS clean
+(commit 6a40dd0). In the whole circuit, though, the checkerboard read at tt read every bit 1 from word 8 on, 64
+bits wrong, and 120 at fs_cold, and the second pattern lost 54 bits at tt and 15 at ff_hot (.ci/run on a clean
+clone of commit 1989fe0, stopped there). The first layout's geometry read both patterns right at tt, fs_cold
+and ff_hot with the same read path (``signoff sim``, scratch copy), so the second layout was taken back. Its
+cause is not traced; the column bench, whose other fourteen columns are schematic stand-ins, did not show it.
+VBP keeps about 2 fF to qp and qn and 1.3 fF to the master's outputs through the loads' own gate-to-well
+capacitance, since each load's well is tied to its drain. A metal1 track crossed by a metal2 wire couples
+0.073 fF in Magic's extraction.

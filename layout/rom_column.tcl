@@ -346,7 +346,7 @@ proc is_switched {net} {
 # guarded, the master's outputs, take a track each between two ground tracks, guard_low and guard_high, under
 # the upper nets, so that no switched net runs beside one of them and not the other. Spanning the channel,
 # each takes a track of its own.
-proc assign_tracks {channel spans bottom {upper {}} {guarded {}} {bias {}}} {
+proc assign_tracks {channel spans bottom {upper {}} {guarded {}}} {
     global track_y track_pitch metal3
     set placed {}
     set driven {vdda en enb vbn vbp vbd dout}
@@ -358,7 +358,7 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}} {bias {}}} {
     set top_later {}
     foreach {net points} $spans {
         set item [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
-        if {$net in $guarded || $net in $bias} {
+        if {$net in $guarded} {
             continue
         } elseif {$net in $upper} {
             if {$net in $driven} {lappend top_later $item} else {lappend top_first $item}
@@ -366,17 +366,11 @@ proc assign_tracks {channel spans bottom {upper {}} {guarded {}} {bias {}}} {
             lappend switched $item
         } elseif {$net in $driven} {lappend later $item} else {lappend first $item}
     }
-    # the supply takes the top track, between the row above and the enable
-    set later [lsort -real -index 1 $later]
-    set later [concat [lsearch -all -inline -not -index 0 $later vdda] [lsearch -all -inline -index 0 $later vdda]]
     set shielded {}
     if {[llength $guarded]} {
         foreach net [concat guard_low $guarded guard_high] {lappend shielded [list $net -1e9 1e9]}
     }
-    foreach net $bias {
-        lappend shielded [list $net -1e9 1e9] [list guard_$net -1e9 1e9]
-    }
-    foreach band [list [concat [lsort -real -index 1 $switched] [lsort -real -index 1 $first] $later] \
+    foreach band [list [concat [lsort -real -index 1 $switched] [lsort -real -index 1 $first] [lsort -real -index 1 $later]] \
             [concat $shielded [lsort -real -index 1 $top_first] [lsort -real -index 1 $top_later]]] {
         set floor [llength $slots]
         foreach item $band {
@@ -431,13 +425,6 @@ foreach net $head_nets {lappend down_zones $net {2 h}}
 lassign [arrange $head_devices $x_left h $up_zones] head_placed head_stubs head_end head_fills
 lassign [arrange $sense_devices $x_left 2 $down_zones] sense_placed sense_stubs sense_end sense_fills
 lassign [arrange $devices $x_left 1] low_placed low_stubs low_end low_fills
-# climbs keep clear of the bias devices' gates
-set reserved(c) {}
-foreach {name model w l drain gate source body} $sense_devices device $sense_placed {
-    if {$gate ni {vbn vbp}} continue
-    set cx [lindex $device 3]
-    for {set x [expr {$cx - $l / 2.0 - 0.2}]} {$x <= $cx + $l / 2.0 + 0.2} {set x [expr {$x + 0.4}]} {reserve $x c}
-}
 set x_riser [clear_x [expr {max($head_end, $tap_right) + 1.0}] [list [list 0 {1 2 h 3}]]]
 reserve $x_riser {1 2 h 3}
 
@@ -448,43 +435,15 @@ foreach item [concat $sense_stubs $head_stubs] {
     if {$net ni {vss bl rbl}} {lappend span(2,$net) [lindex $item 1]}
 }
 
-# Nets that swing or step next to the bias lines run whole in the bottom channel, and each group of their
-# comparator-row devices gets a short piece of comparator-channel track (clkb.1, clkb.2) with a climb of its
-# own. Their tracks then stop short of the bias stubs, which cross the whole comparator channel: every such
-# crossing adds about 0.07 fF.
-set local {clkb en}
-set local_parts {}
-set local_climbs {}
-foreach net $local {
-    if {![info exists span(2,$net)]} continue
-    set part 0
-    set previous {}
-    foreach x [lsort -real $span(2,$net)] {
-        if {$previous eq {} || $x - $previous > 6.0} {incr part}
-        set upper_part($net,$x) $net.$part
-        lappend span(2,$net.$part) $x
-        set previous $x
-    }
-    unset span(2,$net)
-    for {set index 1} {$index <= $part} {incr index} {lappend local_parts $net.$index}
-}
-set renamed {}
-foreach item $sense_stubs {
-    lassign $item net x
-    if {[info exists upper_part($net,$x)]} {set item [lreplace $item 0 0 $upper_part($net,$x)]}
-    lappend renamed $item
-}
-set sense_stubs $renamed
-
-# Any other switched net that runs in the comparator channel climbs once for each group of its bottom-row
-# devices, and its bottom-channel pieces stay short.
+# A switched net that runs in the comparator channel anyway climbs once for each group of its bottom-row
+# devices, and its bottom-channel pieces (clkb.1, clkb.2) stay short.
 set grouped {}
 foreach item $low_stubs {
     lassign $item net x
     if {$net ne "vss"} {lappend points_of($net) $x}
 }
 foreach net [array names points_of] {
-    if {![is_switched $net] || ![info exists span(2,$net)] || $net in $local} continue
+    if {![is_switched $net] || ![info exists span(2,$net)]} continue
     set part 1
     set previous {}
     foreach x [lsort -real $points_of($net)] {
@@ -505,7 +464,7 @@ foreach key [array names span 1,*] {
     set net [lindex [split $key ,] 1]
     set whole [lindex [split $net .] 0]
     if {![info exists span(2,$whole)]} continue
-    set zones [expr {$whole in $head_nets ? {1 2 h c} : {1 2 c}}]
+    set zones [expr {$whole in $head_nets ? {1 2 h} : {1 2}}]
     set low [expr {max([tcl::mathfunc::min {*}$span(1,$net)], [tcl::mathfunc::min {*}$span(2,$whole)])}]
     set high [expr {min([tcl::mathfunc::max {*}$span(1,$net)], [tcl::mathfunc::max {*}$span(2,$whole)])}]
     set x [nearest_x [expr {($low + $high) / 2.0}] $zones]
@@ -513,14 +472,6 @@ foreach key [array names span 1,*] {
     lappend span(1,$net) $x
     lappend span(2,$whole) $x
     lappend climbs $net $x
-}
-foreach part $local_parts {
-    set whole [lindex [split $part .] 0]
-    set x [nearest_x [expr {([tcl::mathfunc::min {*}$span(2,$part)] + [tcl::mathfunc::max {*}$span(2,$part)]) / 2.0}] {1 2 c}]
-    reserve $x {1 2}
-    lappend span(1,$whole) $x
-    lappend span(2,$part) $x
-    lappend local_climbs $whole $part $x
 }
 foreach net $ports {
     set pin_channel($net) [expr {[info exists span(1,$net)] ? 1 : 2}]
@@ -536,7 +487,7 @@ foreach key [array names span] {
 # rows and channels from the bottom up
 set low_height [assign_tracks 1 $low_spans 1.1]
 set sense_y [expr {1.1 + $low_height + 2.0}]
-set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 1.6}] $head_nets {sa_mp sa_mn} {vbp vbn}]
+set upper_height [assign_tracks 2 $upper_spans [expr {$sense_y + 1.6}] $head_nets {sa_mp sa_mn}]
 set head_y [expr {$sense_y + 1.6 + $upper_height + 2.8}]
 
 # bitline channel over the bitline devices, the bitlines between ground tracks
@@ -564,11 +515,6 @@ foreach item $head_stubs {
     lassign $item net sx sy kind
     set channel [expr {$net in {bl rbl vss} ? 3 : 2}]
     stub $net $sx [expr {$head_y + $sy}] $kind $track_y($channel,$net)
-}
-foreach {whole part x} $local_climbs {
-    rect metal2 [expr {$x - 0.07}] [expr {$track_y(1,$whole) - 0.16}] [expr {$x + 0.07}] [expr {$track_y(2,$part) + 0.16}]
-    land $whole $x $track_y(1,$whole)
-    land $part $x $track_y(2,$part)
 }
 foreach {net x} $climbs {
     set whole [lindex [split $net .] 0]
@@ -666,7 +612,7 @@ pin rbl metal2 [expr {$x_rbl - 0.07}] [expr {$rbl_top - 0.3}] [expr {$x_rbl + 0.
 
 # ground riser from the bottom channel to the bitline channel
 rect metal2 [expr {$x_riser - 0.13}] [expr {$track_y(1,vss) - 0.16}] [expr {$x_riser + 0.13}] [expr {$head_vss_top + 0.16}]
-foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(2,guard_high) $track_y(2,guard_vbp) $track_y(2,guard_vbn) $head_vss_low $head_vss_mid $head_vss_top] {
+foreach ty [list $track_y(1,vss) $track_y(2,vss) $track_y(2,guard_low) $track_y(2,guard_high) $head_vss_low $head_vss_mid $head_vss_top] {
     via $x_riser $ty
     lappend track_points($ty,vss) $x_riser
     lappend track_points($ty,vss) $x_left
