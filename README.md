@@ -48,6 +48,14 @@ sequencer in Icarus through ngspice's d_cosim.
 
 ## Results
 
+The whole IP draws 10.63 uA at tt over a single read of the checkerboard with the sequencer at transistor
+level (VDDA 8.64 uA, boundary cells 0.43 uA, sequencer 1.56 uA), against the 12 uA limit, from a read with no
+wrong bit and the right signature (`signoff sim signoff/wilrom.toml power --corner tt`, commit 4c7b482, 40 CPU
+minutes). The column's configuration ends SIGNOFF PASS, its row judged on the extraction (`.ci/run` on a clean
+clone of commit 1989fe0, whose read path's run was stopped). No whole clean-clone run of the read path has been
+made since the row clock, the new sequencer and the power bench came in, so the table below is still that of
+commit b3e6818, and its active current counted VDDA and the boundary cells only.
+
 The figures below come from `.ci/run` on a clean clone of commit b3e6818 with an empty HOME, read from its run
 folders. It ended SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open: every row
 of `signoff/wilrom.toml` was met (26 of 26), the five planted faults of the read path and the column's layout fault were each caught, and
