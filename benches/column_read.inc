@@ -239,11 +239,14 @@ xloadref15 vdda wl15 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13.2 ad=0.29 as=0.29 pd=2
 xloadmargin vdda mwl 0 0 sky130_fd_pr__nfet_01v8 w=0.74 l=20 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 m=14
 xloadramp vdda vbd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=28
 
+* KLU and a 10 ns step limit: the converters' latches decide as with 2 ns, and the differentials moved by
+* 0.5 mV at tt at half the CPU time (design notes, Sign-off time)
+.option klu
+
 .control
 set num_threads=1
 save v(blone) v(rblone) v(blzero) v(rblzero) v(doutone) v(doutzero) v(ibias) v(vwl) v(vdda) v(clk) v(sel0) v(sel1) v(xone.clkb) v(xzero.clkb) v(rowclk) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-* the converter's clocked latch needs a step of 2 ns or less (doc/design_notes.rst)
-tran 10n 21.95u 0 2n
+tran 10n 21.95u 0 10n
 * waveforms for the datasheet, into the run folder
 write column.raw v(blone) v(rblone) v(blzero) v(rblzero) v(clk) v(vwl) v(xone.clkb) v(rowclk) v(sel0) v(sel1) v(wl0) v(wl1)
 let one = v(rblone) - v(blone)

@@ -35,10 +35,14 @@ xsense inp inn clki clkb ibias vbp en qp qn vdda 0 sense_comparator
 xconvert qp qn clkb en dout vdda 0 stscl_to_cmos
 xload dout 0 0 vdda vdda dout_pad sky130_fd_sc_hd__buf_1
 
+* KLU and a 10 ns step limit: the trip is read at the slave latch, and three samples gave the same offset as
+* with 2 ns at a third of the CPU time (design notes, Sign-off time)
+.option klu
+
 .control
 set num_threads=1
 save v(dout) v(inp) v(inn) v(qp) v(qn)
-tran 10n 70u 0 2n
+tran 10n 70u 0 10n
 let slave_difference = v(qp) - v(qn)
 meas tran trip when slave_difference=0 rise=last
 let decision = floor(trip * 1e6) * 1e-6 - 2e-9

@@ -5,11 +5,14 @@ wilrom power-down current, EN held low with CLK running
 .param vdd=1.8 vddd=1.8 en_at=100u test_level=0
 
 * no flop switches in sleep, so the power bench's tight charge tolerance is left out here
+* KLU and a 10 ns step limit: 1.8625 against 1.8637 nA with 5 ns and the default solver at tt, at half the
+* analysis time (design notes, Sign-off time)
+.option klu
 
 .control
 set num_threads=1
 save i(vdda_source) i(vddd_source) i(vsequencer_source)
-tran 10n 12u 0 5n
+tran 10n 12u 0 10n
 meas tran analog_avg avg i(vdda_source) from=4u to=12u
 meas tran boundary_avg avg i(vddd_source) from=4u to=12u
 meas tran sequencer_avg avg i(vsequencer_source) from=4u to=12u

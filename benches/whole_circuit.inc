@@ -62,6 +62,10 @@ xbufdout15 dout15 0 0 vddd vddd dout15_pad sky130_fd_sc_hd__buf_1
 * read path
 xcore ibias ana_en boost clk_core margin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdda 0 rom_core
 
+* KLU: the same bits, signature and current (9.0264 uA) as the default solver for the checkerboard read at tt,
+* at about 0.7 of the CPU time (design notes, Sign-off time)
+.option klu
+
 * sequencer in Icarus
 atologic [en_pad clk_pad test_pad dout15_pad dout14_pad dout13_pad dout12_pad dout11_pad dout10_pad dout9_pad dout8_pad dout7_pad dout6_pad dout5_pad dout4_pad dout3_pad dout2_pad dout1_pad dout0_pad] [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] to_logic
 asequencer [en clk test dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
