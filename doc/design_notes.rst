@@ -481,7 +481,8 @@ sim``, the comparator of commit 19fd83e with these estimates, which is the desig
 Run times
 ---------
 
-One run of each bench at tt, on one thread of this machine (CPU time):
+One run of each bench at tt of commit b3e6818, on one thread of this machine (CPU time); Sign-off time below
+gives the benches' times since the solver and step changes:
 
 .. list-table::
    :header-rows: 1
@@ -694,3 +695,44 @@ cause is not traced; the column bench, whose other fourteen columns are schemati
 VBP keeps about 2 fF to qp and qn and 1.3 fF to the master's outputs through the loads' own gate-to-well
 capacitance, since each load's well is tied to its drain. A metal1 track crossed by a metal2 wire couples
 0.073 fF in Magic's extraction.
+
+Sign-off time
+-------------
+
+The ``.ci/run`` of commit d3ca6b5 did not finish within CI's 120 minutes: it had finished the read path's
+rows and was running its planted faults when it was stopped. The whole-circuit reads had grown to about 11 CPU
+minutes each, the wake bench with three wakes in 55.6 us to over 20, and the power bench takes 40. Profiles
+with ``rusage`` (scratch copies of run folders of commit d3ca6b5, tt) showed where the time goes:
+
+- Netlist expansion. Each kit transistor is a subcircuit holding its 48 binned models, and ngspice's expansion
+  time grows with the square of the instance count: 3.6, 14.2 and 51.0 s for 500, 1,000 and 2,000 plain
+  nfet_01v8. A whole-circuit deck (about 2,300 transistors) spends 72 to 100 s before its first step, and the
+  power and sleep decks with the sequencer's gates (about 4,000) about 390 s.
+- The solver. ngspice's default sparse solver took 0.24 of the analysis time of a read in factoring; KLU
+  (``.option klu``) cut the analysis of the first 8 us from 136 to 116 s.
+- The 2 ns step limit of the column, sense, model and offset decks, kept from the first converter.
+
+Changes, each checked against the run it replaces:
+
+- KLU in every whole-circuit deck, the column decks, the offset deck and the wordline loop. The checkerboard
+  read at tt gave the same bits, signature and current (9.0264 uA) in 454 s of CPU instead of 658 s; the
+  wordline loop printed the same level, settling and 21 phase margins in 271 s instead of 324 s.
+- A 10 ns step limit in the column decks (sense, column, the model's column) and the offset deck. The sense
+  deck at tt gave a worst differential of 140.60 mV against 141.11 mV with 2 ns and no bit wrong, in 98 s
+  instead of 194 s; ``signoff sim`` then gave 132.99 mV at ss_cold and 153.68 mV at ff_hot. Three offset samples
+  gave the same offsets (4.00, 1.00 and 19.00 mV) in 8 to 13 s instead of 26 to 30 s. The model bench took 90 s
+  at tt instead of 287 s and its agreement row read 3.93%.
+- The sleep deck at a 10 ns step with KLU: 1.8625 nA at tt against 1.8637 nA, and 4.317 nA at ff_hot in 172 s.
+- The wake bench drops its first full read, which was the read_checkerboard bench's read with the same core and
+  EN. It now starts a read 30 ns before a CLK edge, cuts it with EN with row 3 selected, and reads in full from
+  a wake 2.73 us later, 30 ns after an edge: 32.6 us instead of 55.6 us, about 10 minutes at tt with eight runs
+  sharing the machine. At tt word 0 of both wakes, every word and the signature of the full read were right, the
+  later first word came 5.98 us after its EN, and VBN stood 1.74% and 1.08% off its sleep level at the two first wordlines
+  (``signoff/pending``).
+
+Tried and not taken: trapezoidal integration cut the read's analysis by another 24% with the same bits, but the
+converter's output rings with it (Converter decisions lost to the time step). ngspice's device bypass moved the
+sense deck's differentials by 4 mV at tt. The power bench with the default charge tolerance and trapezoidal
+integration read all 256 bits wrong, so it keeps its 1e-15 charge tolerance, Gear and KLU, about 40 CPU
+minutes; it is listed first so that it runs beside the others.
+
