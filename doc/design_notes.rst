@@ -734,5 +734,15 @@ Tried and not taken: trapezoidal integration cut the read's analysis by another 
 converter's output rings with it (Converter decisions lost to the time step). ngspice's device bypass moved the
 sense deck's differentials by 4 mV at tt. The power bench with the default charge tolerance and trapezoidal
 integration read all 256 bits wrong, so it keeps its 1e-15 charge tolerance, Gear and KLU, about 40 CPU
-minutes; it is listed first so that it runs beside the others.
+minutes.
+
+``.ci/run`` on a clean clone of commit 891bbd9 with an empty HOME then took 74.9 minutes on this eight-thread
+machine with little else running, against 120. It passed the 142 tests; the column's configuration ended
+SIGNOFF PASS (rows 106 s, layout fault 134 s) and the read path's SIGNOFF OPEN with only rows of
+``signoff/pending`` open (rows 2816 s, faults 1272 s). Both patterns, the wake bench's two wakes and the margin
+read were right at every corner. The sign-off started the power bench about 15 minutes in, after the reads and
+the wake, and it was the last run of the rows. Each planted fault runs its row's bench at the five corners one
+after another, so the wordline loop's fault (five runs of about 4.5 minutes) sets the faults' time. The CPU
+time of the whole run was not recorded; summed from the single-run times above it is roughly 300 CPU minutes
+(an estimate), which two threads would not finish in 120 minutes.
 

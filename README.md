@@ -48,58 +48,55 @@ sequencer in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The whole IP draws 10.63 uA at tt over a single read of the checkerboard with the sequencer at transistor
-level (VDDA 8.64 uA, boundary cells 0.43 uA, sequencer 1.56 uA), against the 12 uA limit, from a read with no
-wrong bit and the right signature (`signoff sim signoff/wilrom.toml power --corner tt`, commit 4c7b482, 40 CPU
-minutes). The column's configuration ends SIGNOFF PASS, its row judged on the extraction (`.ci/run` on a clean
-clone of commit 1989fe0, whose read path's run was stopped). No whole clean-clone run of the read path has been
-made since the row clock, the new sequencer and the power bench came in, so the table below is still that of
-commit b3e6818, and its active current counted VDDA and the boundary cells only.
+The figures below come from `.ci/run` on a clean clone of commit 891bbd9 with an empty HOME, read from its
+report and run folders. It passed the 142 tests, and its last lines were SIGNOFF PASS for the column's
+configuration and SIGNOFF OPEN for the read path's, whose open items are all rows of `signoff/pending`: the
+five rows of the voted read, which is not built yet, and rewake_bias_settled. The read path's 30 other rows
+were met, and its five planted faults and the column's layout fault were each caught. The run took 74.9
+minutes on this eight-thread machine with little else running (read path: rows 2816 s, faults 1272 s).
 
-The figures below come from `.ci/run` on a clean clone of commit b3e6818 with an empty HOME, read from its run
-folders. It ended SIGNOFF OPEN for both configurations with only the rows of `signoff/pending` open: every row
-of `signoff/wilrom.toml` was met (26 of 26), the five planted faults of the read path and the column's layout fault were each caught, and
-the read path's configuration ended SIGNOFF PASS. The column's own configuration stays open on its tool row. The
-run took 95.4 minutes and 509 CPU minutes on eight threads.
-Every whole-circuit bench (reads, wake, sleep, sense, margin) and the wordline loop bench simulated the extracted
-column (capacitance only) with the other blocks as schematics, which the sign-off labels 'on the schematic'
-because those blocks are not drawn. Figures marked extracted come from those runs. Offset, swing loop and VWL
-sigma are block benches on schematics, and the model bench compares the model with a transistor run of the
-extracted column at each corner.
+Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
+simulated the extracted column (capacitance only) with the other blocks as schematics, which the sign-off
+labels 'on the schematic' because those blocks are not drawn. Figures marked extracted come from those runs.
+Offset, swing loop and VWL sigma are block benches on schematics, and the model bench compares the model with a
+transistor run of the extracted column at each corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Checkerboard read, bits wrong | 0 | 0 | every corner | extracted column | met |
 | Second pattern read, bits wrong | 0 | 0 | every corner | extracted column | met |
 | Signature of either read, wrong | 0 | 0 | every corner | extracted column | met |
-| Wake to last word (us) | at most 30 | 20.04 | ss_cold | extracted column | met |
-| EN to first valid word, later of two EN phases (us) | at most 8 | 5.978 | ss_cold | extracted column | met |
+| Wake to last word (us) | at most 30 | 20.042 | sf_hot | extracted column | met |
+| EN to first valid word, later of two EN phases (us) | at most 8 | 5.982 | ff_hot | extracted column | met |
 | Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
-| Active current at 1.8 V (uA) | at most 12 (stretch 6) | 11.69 | tt | extracted column | met, stretch missed |
-| Sleep current of VDDA, EN low (nA) | at most 50 | 6.15 | ff_hot | extracted column | met |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 131.4 | ss_cold | extracted column | met |
-| Column differential, column bench (mV) | at least 100 | 125.3 | ss_cold | extracted column | figure met, row open (`signoff/pending`, tool) |
+| Full read 2.73 us after a read cut short, bits and signature wrong | 0 | 0 | every corner | extracted column | met |
+| VBN off its sleep level at each wake's first wordline (%) | at most 1 | 2.44 | ff_hot | extracted column | open (`signoff/pending`) |
+| Active current of the whole IP at 1.8 V, sequencer at transistor level (uA) | at most 12 (stretch 6) | 10.63 | tt | extracted column | met, stretch missed |
+| Power bench's read, bits and signature wrong | 0 | 0 | tt | extracted column | met |
+| Sleep current of VDDA, EN low (nA) | at most 50 | 4.32 | ff_hot | extracted column | met |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 132.99 | ss_cold | extracted column | met |
+| Column differential, the column's own configuration (mV) | at least 100 | 133.07 | ss_cold | extracted column | met |
 | Margin read flags both weak cells | 1 | 1 | every corner | extracted column | met |
 | Margin read, nominal bits wrong | 0 | 0 | every corner | extracted column | met |
 | Swing loop phase margin, BOOST low and high (deg) | at least 45 | 49.06 | fs_cold | schematic | met |
-| Wordline boost loop phase margin, 21 states (deg) | at least 45 | 48.03 | ff_hot | extracted column | met |
-| Comparator offset sigma, 30 samples (mV) | at most 10 | 9.49 | tt | schematic | met |
-| VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.495 | tt | schematic | met |
-| Model against transistors, differential error (%) | at most 15 | 4.32 | ff_hot | model against extracted column | met |
-| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -4088 | ff_hot | model | met |
+| Wordline boost loop phase margin, every state (deg) | at least 45 | 51.15 | ff_hot | extracted column | met |
+| Comparator offset sigma, 30 samples (mV) | at most 10 | 6.76 | tt | schematic | met |
+| VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.01 | tt | schematic | met |
+| Model against transistors, differential error (%) | at most 15 | 5.86 | ss_cold | model against extracted column | met |
+| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -3972 | ff_hot | model | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | logic | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | logic | met |
-| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 598.4 | flow | layout of the sequencer | met |
-| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.167 | flow | layout of the sequencer | met |
+| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 297.06 | flow | layout of the sequencer | met |
+| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.113 | flow | layout of the sequencer | met |
 | Sequencer routing violations | 0 | 0 | flow | layout of the sequencer | met |
 
-The active current at the other corners, which the specification does not judge, was 10.63 (sf_hot) to
-13.40 uA (ff_hot, 1.98 V). The sequencer's own power at 1 MHz is 9.27 uW at the fast library corner by the
-flow's report, which the whole-circuit benches do not carry (they run the sequencer in Icarus). The replica
-swing at the first sense edge, a stretch row, ranged from 163.8 to 388.8 mV against 180 to 220 mV. The model's
-estimate of margin reads that flag a nominal cell is 0.06% of parts at tt but 0.54% at ss_cold and 0.17% at
-fs_cold, above the budget of 0.1% (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at
-every corner from the same run.
+The whole IP's 10.63 uA at tt is VDDA 8.64 uA, the boundary cells 0.43 uA and the sequencer 1.56 uA. The
+reads with the sequencer in Icarus, which count VDDA and the boundary cells only and which the specification
+does not judge away from tt, drew 8.17 (sf_hot) to 10.22 uA (ff_hot). The replica swing at the first sense
+edge of the wake bench, a stretch row, ranged from 168.8 to 229.3 mV against 180 to 220 mV. The model's
+estimate of margin reads that flag a nominal cell is above the budget of 0.1% of parts at ss_cold and fs_cold
+(`signoff/pending`). The datasheet (`doc/datasheet.rst`) was made from the run of commit b3e6818 and is not
+yet made again from this one.
 
 ## Set-up and use
 
