@@ -74,3 +74,16 @@ def test_missing_file_fails(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no report"):
         datasheet.report_statuses(tmp_path / "report.json")
+
+
+def test_rising_crossings_of_three_wakes():
+    import numpy as np
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    en = np.array([0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 0.0, 0.9])
+    # rises through 0.9 V half way between 0 and 1 us and between 4 and 5 us, and reaches it at 7 us; falls are not counted
+    assert datasheet.rising_crossings(time, en, 0.9) == pytest.approx([0.5, 4.5, 7.0])
+
+
+def test_rising_crossings_none_when_flat():
+    import numpy as np
+    assert len(datasheet.rising_crossings(np.array([0.0, 1.0]), np.array([1.8, 1.8]), 0.9)) == 0

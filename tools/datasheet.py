@@ -470,6 +470,14 @@ def plot_sense(raw_path, bench_text, path):
     return size
 
 
+def rising_crossings(time, signal, level):
+    """Times at which signal rises through level, by linear interpolation between samples."""
+    below = signal[:-1] < level
+    above = signal[1:] >= level
+    index = np.nonzero(below & above)[0]
+    return time[index] + (level - signal[index]) * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
 def plot_wake(raw_path, bench_text, path):
     waves = read_raw(raw_path)
     for name in ("i(vdda_source)", "i(vddd_source)", "v(en_pad)"):
@@ -491,7 +499,11 @@ def plot_wake(raw_path, bench_text, path):
     lower.plot(time * 1e6, waves["v(en_pad)"], color="black", linewidth=0.8)
     lower.set_ylabel("EN (V)")
     lower.set_xlabel("time (us)")
-    upper.set_title(f"VDDA current over two wakes (EN high at 0.97 and 10.03 us), tt\n{bench_text}", fontsize=9)
+    rises = rising_crossings(time, waves["v(en_pad)"], 0.5 * waves["v(en_pad)"].max())
+    if len(rises) == 0:
+        raise DatasheetError(f"{raw_path}: EN never rises")
+    at = ", ".join(f"{rise * 1e6:.2f}" for rise in rises)
+    upper.set_title(f"VDDA current over {len(rises)} wakes (EN high at {at} us), tt\n{bench_text}", fontsize=9)
     figure.tight_layout()
     size = save(figure, path)
     plt.close(figure)
