@@ -196,11 +196,11 @@ the signature. The trip point is the cell strength, as a fraction of a nominal c
 margin read's differential just meets three sigmas of the comparator's offset. It comes from the behavioural
 model (``doc/model.md``), fed by the block benches at each corner.
 
-The model puts the trip point at 0.837 (ff_hot) to 0.879 (ss_cold) of a nominal cell. A cell drawn at half
+The model puts the trip point at 0.835 (ff_hot) to 0.877 (ss_cold) of a nominal cell. A cell drawn at half
 width, and the bench's cell at w=0.6 um (0.59 to 0.70 of a cell), lie below it at every corner, and a nominal
 cell lies above it. The margin bench flagged both weak cells and no nominal bit at every corner (rows
 margin_flags_weak and margin_passes_nominal). The model's probability that a margin read flags a nominal cell
-somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.27 (0.54%) at ss_cold and 10^-2.77
+somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.28 (0.53%) at ss_cold and 10^-2.76
 (0.17%) at fs_cold, above the budget of 0.1% of parts. That item is open in ``signoff/pending``.
 
 .. figure:: datasheet_margin_trip.png
@@ -208,7 +208,7 @@ somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.27 (0.5
    Margin read differential against cell strength at the five corners, from the model bench's figures (cell,
    reference and margin device currents and the bitline capacitance at each corner) and the margin_trip
    function of ``model/wilrom_model.py``. The dots mark the trip points. Model bench in the sign-off run of
-   commit b3e6818.
+   commit 05be4e8.
 
 Electrical characteristics
 --------------------------
@@ -227,28 +227,30 @@ Further figures that no row judges are read from the benches' logs.
 
 .. include:: datasheet_figures.rst
 
-The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit b3e6818 with an empty
-HOME, which ended SIGNOFF OPEN for the column and for the read path with only the rows of ``signoff/pending``
-open. Every row of the read path's configuration was met there.
+The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit 05be4e8 with an empty
+HOME, which ended SIGNOFF PASS for the column and SIGNOFF OPEN for the read path with only the rows of
+``signoff/pending`` open: the voted read's rows, which wait for the voted read, and the master bias's settling
+at the first wordline of each wake, 2.44% at ff_hot against 1%.
 
-Two stretch rows are missed. The active current is 11.69 uA at tt against 6 uA, and the replica swing at the
-first sense edge after EN ranges from 163.8 mV (ff_hot) to 388.8 mV (sf_hot) against 180 to 220 mV. The wake
-bench prints the swing once for each of its two wakes. The first wake gives 240.8 to 388.8 mV, and the second,
-which follows 2.7 us of sleep, gives 163.8 to 208.6 mV.
+The active current is the whole IP's, with the sequencer as its gate-level netlist of kit cells at transistor
+level: 10.63 uA at tt (VDDA 8.64 uA, boundary cells 0.43 uA, sequencer 1.56 uA), against 12 uA, from a read with
+no wrong bit and the right signature. Two stretch rows are missed. The active current is above the 6 uA
+stretch, and the replica swing at the first sense edges of the wake bench's two full reads ranges from
+156.0 mV (ff_hot, the read 2.73 us after the read cut short) to 229.3 mV (ss_cold, the first read) against 180 to 220 mV.
 
 Sleep current
 -------------
 
-With EN low the analog path and the array draw 6.15 nA from VDDA at ff_hot (row sleep_current, at most
+With EN low the analog path and the array draw 4.32 nA from VDDA at ff_hot (row sleep_current, at most
 50 nA). The master bias current still flows in sleep. IBIAS is the bias source's current and not VDDA's, so it
 is not counted in the sleep figure and must be added to it in the chip's budget: 50 nA from the source, of
 which the bench's 100 Mohm shunt takes 9.0% (sf_hot) to 11.5% (fs_cold) at the voltage of the IBIAS pin (model
 bench, cell-current bench at each corner). The design estimate was 5 to 10%. Every mirrored current, the cell
 current included, loses the same share, and every figure in this datasheet was taken with the shunt in place.
 
-The boundary standard cells on VDDD draw 557 nA at ff_hot in the same run with CLK running at 1 MHz (sleep
-bench, ``boundary_current_na``). The sequencer itself runs in Icarus in the transistor benches, so its own
-leakage is not in either figure.
+On VDDD, with CLK running at 1 MHz and EN low, the boundary standard cells and the sequencer (its gate-level
+netlist at transistor level, its clock gated) draw 91.7 nA at ff_hot in the same run, of which the sequencer
+19.2 nA (sleep bench, ``digital_current_na`` and ``sequencer_current_na``).
 
 Sequencer
 ---------
@@ -264,22 +266,22 @@ Sequencer
      - Value
      - Flow figure
    * - Worst setup slack
-     - 598.37 ns
+     - 297.06 ns
      - flow.setup_slack_ns
    * - Worst hold slack
-     - 0.167 ns
+     - 0.113 ns
      - flow.hold_slack_ns
    * - Routing violations
      - 0
      - flow.route_violations
    * - Total power at 1 MHz, ff_n40C_1v95
-     - 9.27 uW
+     - 0.909 uW
      - flow.power_uw
 
-The figures come from the flow bench in the sign-off run of commit b3e6818. The whole-circuit benches run the sequencer in
-Icarus, so the active current row does not contain it. At 1.95 V the flow's power corresponds to about 4.8 uA,
-which adds to the 11.69 uA of the active current row. The power is the flow's estimate with its default
-switching activity.
+The figures come from the flow bench in the sign-off run of commit 05be4e8. The power is the flow's estimate
+with its default switching activity. The active current row counts the sequencer from the power bench, which
+runs its gate-level netlist (yosys with the tt Liberty, without the flow's clock trees) at transistor level:
+1.56 uA at tt during a read. The benches that run at every corner keep the sequencer in Icarus.
 
 Layout
 ------
@@ -297,17 +299,17 @@ schematic in LVS.
      - Value
      - Source
    * - Width
-     - 89.245 um
+     - 89.65 um
      - bounding box of ``build/layout/rom_column.gds``, read with KLayout's Python (layout script of commit
-       09128f1)
+       4c7b482)
    * - Height
-     - 73.55 um
+     - 70.25 um
      - same
    * - Area
-     - 6564 um2
-     - same, and ``rom_column.area_um2`` = 6563.97 in the sign-off run of commit b3e6818
+     - 6298 um2
+     - same, and ``rom_column.area_um2`` = 6297.91 in the sign-off run of commit 05be4e8
    * - Wiring capacitance, extracted
-     - 491.3 fF
+     - 405.6 fF
      - ``rom_column.wiring_fF`` in the same run
 
 The array of 16 columns, the wordline drivers, the bias, the swing controller, the wordline level and the
@@ -323,24 +325,25 @@ Plots
 .. figure:: datasheet_differential.png
 
    Worst bitline differential at the sense edge at each corner, over 32 reads in each bench (two columns, 16
-   rows). The sense bench reads columns 0 and 1 of the checkerboard in the whole circuit, and the column bench
-   reads two drawn columns, one with every cell programmed and one with none, with the other columns stood in
-   for by their loads. Sign-off run of commit b3e6818.
+   rows). The sense bench of the read path's configuration and the column bench of the column's each read two
+   drawn columns, one with every cell programmed and one with none, with the other columns stood in for by
+   their loads; the column bench takes the blocks around the column from the deck. Sign-off run of commit
+   05be4e8.
 
 .. figure:: datasheet_sense.png
 
    BL and RBL of two extracted columns, one with every cell programmed and one with none, through the reads of
    rows 0 and 1 at tt. The pair is precharged while CLK is high and discharges while CLK is low, and the
    comparator decides at the rising edge. The column bench, which writes its waveforms, run as
-   ``datasheet_column`` by ``signoff sim signoff/records/datasheet.toml`` at commit b3e6818. Its worst differential at
-   tt, 139.43 mV, is within 0.01 mV of the column bench's in the sign-off run.
+   ``datasheet_column`` by ``signoff sim signoff/records/datasheet.toml`` at commit 7f1581b. Its worst differential at
+   tt, 140.60 mV, is the sense bench's in the sign-off run.
 
 .. figure:: datasheet_wake.png
 
-   VDDA current at tt over two wakes of the whole circuit, EN high at 0.97 us, low at 7.3 us and high again
-   at 10.03 us, as the wake bench drives it. The wake bench, which writes its waveforms, run as
-   ``datasheet_wake`` by ``signoff sim signoff/records/datasheet.toml`` at commit b3e6818. The bench ends after word
-   0 of the second wake, so the plot covers the start of a read and not a whole one.
+   VDDA current at tt over the wake bench's three wakes of the whole circuit: a full read from EN at 0.97 us,
+   a read from EN at 23.97 us that EN cuts short at 30.3 us, and a full read from EN at 33.03 us. The wake bench,
+   which writes its waveforms, run as ``datasheet_wake`` by ``signoff sim signoff/records/datasheet.toml`` at
+   commit 7f1581b, where every word and both signatures read right.
 
 ``make datasheet RUN=<build/signoff folder of a run>`` runs the two waveform benches at tt into
 ``build/datasheet/sim`` and rewrites the generated tables and plots. Further ``signoff sim`` folders are passed

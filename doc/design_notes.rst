@@ -723,12 +723,12 @@ Changes, each checked against the run it replaces:
   gave the same offsets (4.00, 1.00 and 19.00 mV) in 8 to 13 s instead of 26 to 30 s. The model bench took 90 s
   at tt instead of 287 s and its agreement row read 3.93%.
 - The sleep deck at a 10 ns step with KLU: 1.8625 nA at tt against 1.8637 nA, and 4.317 nA at ff_hot in 172 s.
-- The wake bench drops its first full read, which was the read_checkerboard bench's read with the same core and
-  EN. It now starts a read 30 ns before a CLK edge, cuts it with EN with row 3 selected, and reads in full from
-  a wake 2.73 us later, 30 ns after an edge: 32.6 us instead of 55.6 us, about 10 minutes at tt with eight runs
-  sharing the machine. At tt word 0 of both wakes, every word and the signature of the full read were right, the
-  later first word came 5.98 us after its EN, and VBN stood 1.74% and 1.08% off its sleep level at the two first wordlines
-  (``signoff/pending``).
+
+A wake bench that dropped its first full read, the read_checkerboard bench's read with the same core and EN,
+ran in 32.6 us instead of 55.6 us (a read cut with row 3 selected, then a full read 2.73 us later; commit
+b658a5a). At tt every word and the signature of its full read were right and VBN stood 1.74% and 1.08% off its
+sleep level at the two first wordlines. It scored only one of its wakes in full, against the plan's wake bench
+that scores both, so the three-wake bench came back (commit 05be4e8) with KLU.
 
 Tried and not taken: trapezoidal integration cut the read's analysis by another 24% with the same bits, but the
 converter's output rings with it (Converter decisions lost to the time step). ngspice's device bypass moved the
@@ -745,4 +745,14 @@ the wake, and it was the last run of the rows. Each planted fault runs its row's
 after another, so the wordline loop's fault (five runs of about 4.5 minutes) sets the faults' time. The CPU
 time of the whole run was not recorded; summed from the single-run times above it is roughly 300 CPU minutes
 (an estimate), which two threads would not finish in 120 minutes.
+
+With the three-wake bench back, ``.ci/run`` on a clean clone of commit 05be4e8 with an empty HOME took 78.1
+minutes, with the two waveform benches of the datasheet sharing the machine for its first 20 minutes. It passed
+the 142 tests; the column ended SIGNOFF PASS (rows 124 s, layout fault 161 s) and the read path SIGNOFF OPEN
+with only rows of ``signoff/pending`` open (rows 2994 s, faults 1212 s). Every word and signature of every
+read was right at every corner, the five faults were caught, and the figures other than the wake bench's were
+those of the run of commit 891bbd9. VBN missed its 1% at the first wake from a long sleep at every corner (1.29
+to 2.44%) and met it at the read cut short and at the re-wake (0.39 to 0.77%). The plan's target of 60 minutes
+on eight threads is not met; the power bench (started about 18 minutes in, after the reads and the wake) and
+the wordline loop's fault set the time.
 

@@ -173,10 +173,10 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
      - Simulated at sf_hot: EN falling in the middle of a read kicked VBN 47 mV low, still 31 mV low 2.7 us
        later, and the second wake's swing fell from 193 to 164 mV. The wake bench scored word 0 only.
      - Costs margin in a state no row covered
-     - A charge-balance device and 10 pF of MIM capacitance on VBN in ``bias``. The wake bench's first read is
-       cut short by EN with row 3 selected, and it reads in full 2.73 us later; the full read after a long
-       sleep is the read_checkerboard bench's. The drawn column's 5.2 fF a column from EN to VBN still leaves
-       1.74% at the first wake and 1.08% at the second at tt (commit b658a5a, ``signoff/pending``).
+     - A charge-balance device and 10 pF of MIM capacitance on VBN in ``bias``. The wake bench reads in full,
+       is cut short by EN, and reads in full again 2.73 us later. The drawn column's 5.2 fF a column from EN
+       to VBN still leaves 1.74% at the first wake at tt, and 0.54% at the read cut short and at the re-wake
+       (sign-off run of commit 05be4e8, ``signoff/pending``).
      - ``wake`` at every corner (rows rewake_all_bits, rewake_signature, rewake_bias_settled, first_word,
        first_word_correct; ``swing_last_mv`` printed).
    * - 21

@@ -214,6 +214,11 @@ def table_rows(run, extras=()):
                 status = "stretch, met" if within(row, entries) else "stretch, missed"
             elif status is None:
                 status = "not in the report" if entries else "not in the run"
+            # a row of a part not built yet has no bench; the run must hold it open in signoff/pending
+            unbuilt = row["figure"].split(".")[0] not in benches and not entries
+            if unbuilt and status != "open (signoff/pending)":
+                raise DatasheetError(f"row {row['name']} reads bench {row['figure'].split('.')[0]}, which no "
+                                     "configuration lists, and the run does not hold it open")
             found = summarize(row, entries)
             units = {entry[2] for entry in entries}
             if len(units) > 1 or (units and units != {row.get("unit", "")}):
@@ -233,7 +238,7 @@ def table_rows(run, extras=()):
                 number(found["typ"]) if "tt" in expected_corners(row) else "not at tt",
                 number(found["max"]),
                 row.get("unit", ""),
-                source_of(row, benches, drawn, found["netlists"]),
+                "not built yet (no bench)" if unbuilt else source_of(row, benches, drawn, found["netlists"]),
                 source_run.commit[:7] if entries else "",
                 status,
                 "; ".join(notes),
@@ -373,7 +378,7 @@ def save(figure, path):
 
 def plot_differential(run, run_text, path):
     series = []
-    for config_name, row_name, label in (("wilrom", "bitline_differential", "sense bench, whole circuit"),
+    for config_name, row_name, label in (("wilrom", "bitline_differential", "sense bench"),
                                          ("rom_column", "column_differential", "column bench")):
         rows, _, _ = load_config(CONFIGS[config_name])
         row = next(row for row in rows if row["name"] == row_name)

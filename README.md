@@ -48,12 +48,13 @@ sequencer in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 891bbd9 with an empty HOME, read from its
+The figures below come from `.ci/run` on a clean clone of commit 05be4e8 with an empty HOME, read from its
 report and run folders. It passed the 142 tests, and its last lines were SIGNOFF PASS for the column's
 configuration and SIGNOFF OPEN for the read path's, whose open items are all rows of `signoff/pending`: the
 five rows of the voted read, which is not built yet, and rewake_bias_settled. The read path's 30 other rows
-were met, and its five planted faults and the column's layout fault were each caught. The run took 74.9
-minutes on this eight-thread machine with little else running (read path: rows 2816 s, faults 1272 s).
+were met, and its five planted faults and the column's layout fault were each caught. The run took 78.1
+minutes on this eight-thread machine, with two waveform benches of the datasheet sharing it for its first 20
+minutes (column: rows 124 s, layout fault 161 s; read path: rows 2994 s, faults 1212 s).
 
 Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
 simulated the extracted column (capacitance only) with the other blocks as schematics, which the sign-off
@@ -69,8 +70,8 @@ transistor run of the extracted column at each corner.
 | Wake to last word (us) | at most 30 | 20.042 | sf_hot | extracted column | met |
 | EN to first valid word, later of two EN phases (us) | at most 8 | 5.982 | ff_hot | extracted column | met |
 | Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
-| Full read 2.73 us after a read cut short, bits and signature wrong | 0 | 0 | every corner | extracted column | met |
-| VBN off its sleep level at each wake's first wordline (%) | at most 1 | 2.44 | ff_hot | extracted column | open (`signoff/pending`) |
+| Wake bench: two full reads and the read cut short between them, bits and signatures wrong | 0 | 0 | every corner | extracted column | met |
+| VBN off its sleep level at each wake's first wordline (%) | at most 1 | 2.44 | ff_hot, first wake | extracted column | open (`signoff/pending`) |
 | Active current of the whole IP at 1.8 V, sequencer at transistor level (uA) | at most 12 (stretch 6) | 10.63 | tt | extracted column | met, stretch missed |
 | Power bench's read, bits and signature wrong | 0 | 0 | tt | extracted column | met |
 | Sleep current of VDDA, EN low (nA) | at most 50 | 4.32 | ff_hot | extracted column | met |
@@ -93,10 +94,9 @@ transistor run of the extracted column at each corner.
 The whole IP's 10.63 uA at tt is VDDA 8.64 uA, the boundary cells 0.43 uA and the sequencer 1.56 uA. The
 reads with the sequencer in Icarus, which count VDDA and the boundary cells only and which the specification
 does not judge away from tt, drew 8.17 (sf_hot) to 10.22 uA (ff_hot). The replica swing at the first sense
-edge of the wake bench, a stretch row, ranged from 168.8 to 229.3 mV against 180 to 220 mV. The model's
+edge of the wake bench's two full reads, a stretch row, ranged from 156.0 to 229.3 mV against 180 to 220 mV. The model's
 estimate of margin reads that flag a nominal cell is above the budget of 0.1% of parts at ss_cold and fs_cold
-(`signoff/pending`). The datasheet (`doc/datasheet.rst`) was made from the run of commit b3e6818 and is not
-yet made again from this one.
+(`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run.
 
 ## Set-up and use
 
