@@ -747,7 +747,7 @@ time of the whole run was not recorded; summed from the single-run times above i
 (an estimate), which two threads would not finish in 120 minutes.
 
 With the three-wake bench back, ``.ci/run`` on a clean clone of commit 05be4e8 with an empty HOME took 78.1
-minutes, with the two waveform benches of the datasheet sharing the machine for its first 20 minutes. It passed
+minutes, with the two waveform benches of the datasheet sharing the machine for its first 27 minutes. It passed
 the 142 tests; the column ended SIGNOFF PASS (rows 124 s, layout fault 161 s) and the read path SIGNOFF OPEN
 with only rows of ``signoff/pending`` open (rows 2994 s, faults 1212 s). Every word and signature of every
 read was right at every corner, the five faults were caught, and the figures other than the wake bench's were

@@ -53,7 +53,7 @@ report and run folders. It passed the 142 tests, and its last lines were SIGNOFF
 configuration and SIGNOFF OPEN for the read path's, whose open items are all rows of `signoff/pending`: the
 five rows of the voted read, which is not built yet, and rewake_bias_settled. The read path's 30 other rows
 were met, and its five planted faults and the column's layout fault were each caught. The run took 78.1
-minutes on this eight-thread machine, with two waveform benches of the datasheet sharing it for its first 20
+minutes on this eight-thread machine, with two waveform benches of the datasheet sharing it for its first 27
 minutes (column: rows 124 s, layout fault 161 s; read path: rows 2994 s, faults 1212 s).
 
 Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
