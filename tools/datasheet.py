@@ -215,9 +215,10 @@ def table_rows(run, extras=()):
             elif status is None:
                 status = "not in the report" if entries else "not in the run"
             # a row of a part not built yet has no bench; the run must hold it open in signoff/pending
-            unbuilt = row["figure"].split(".")[0] not in benches and not entries
+            bench_name = row["figure"].split(".")[0]
+            unbuilt = bench_name not in benches and not entries
             if unbuilt and status != "open (signoff/pending)":
-                raise DatasheetError(f"row {row['name']} reads bench {row['figure'].split('.')[0]}, which no "
+                raise DatasheetError(f"row {row['name']} reads bench {bench_name}, which no "
                                      "configuration lists, and the run does not hold it open")
             found = summarize(row, entries)
             units = {entry[2] for entry in entries}
