@@ -15,7 +15,7 @@ build/rtl/wilrom_seq.vvp: rtl/wilrom_seq.sv
 
 # the sequencer as kit standard cells at transistor level, for the power and sleep benches
 SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SEQ_PORTS := EN,CLK,TEST,DOUT,SEL,MARGIN,ANA_EN,BOOST,DATA,ADDR,VALID,DONE,SIG
+SEQ_PORTS := EN,CLK,TEST,VOTE,DOUT,SEL,CEN,MARGIN,ANA_EN,BOOST,DATA,ADDR,COPY,VALID,DONE,SIG
 
 gates: build/seq/wilrom_seq.spice
 
