@@ -1,7 +1,7 @@
 wilrom margin read with TEST high, word 1 bit 0 drawn at half width and word 13 bit 12 at 0.6 um
 .include $ROOT/build/margin/rom_core.spice
 .include $ROOT/benches/whole_circuit.inc
-.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=1
+.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=1 vote_level=0
 ven_source en_drive 0 pwl(0 0 {en_at} 0 {en_at+5n} {vddd})
 
 .control

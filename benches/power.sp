@@ -2,7 +2,7 @@ wilrom active supply current over a single read of the checkerboard, sequencer a
 .include $ROOT/build/checkerboard/rom_core.spice
 .include $ROOT/build/seq/wilrom_seq.spice
 .include $ROOT/benches/whole_circuit_gates.inc
-.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0
+.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0 vote_level=0
 
 * the kit's flops at transistor level need a tighter charge tolerance: with the default one, step bit 0 of the
 * sequencer fell and rose again before the second clock edge and the read ran one edge late. 1e-15 with KLU

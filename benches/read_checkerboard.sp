@@ -1,7 +1,7 @@
 wilrom wake and read of the checkerboard pattern, EN just before a CLK rising edge
 .include $ROOT/build/checkerboard/rom_core.spice
 .include $ROOT/benches/whole_circuit.inc
-.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0
+.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0 vote_level=0
 ven_source en_drive 0 pwl(0 0 {en_at} 0 {en_at+5n} {vddd})
 
 .control

@@ -2,7 +2,7 @@ wilrom power-down current, EN held low with CLK running
 .include $ROOT/build/checkerboard/rom_core.spice
 .include $ROOT/build/seq/wilrom_seq.spice
 .include $ROOT/benches/whole_circuit_gates.inc
-.param vdd=1.8 vddd=1.8 en_at=100u test_level=0
+.param vdd=1.8 vddd=1.8 en_at=100u test_level=0 vote_level=0
 
 * no flop switches in sleep, so the power bench's tight charge tolerance is left out here
 * KLU and a 10 ns step limit: 1.8625 against 1.8637 nA with 5 ns and the default solver at tt, at half the

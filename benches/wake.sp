@@ -1,7 +1,7 @@
 wilrom wakes: a full read, a read cut short by EN, and a full read again a few microseconds later
 .include $ROOT/build/checkerboard/rom_core.spice
 .include $ROOT/benches/whole_circuit.inc
-.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0
+.param vdd=1.8 vddd=1.8 en_at=0.97u test_level=0 vote_level=0
 
 * the first read starts 30 ns before a CLK edge, the least settling before the first sense. The second falls
 * with row 3 selected, and the third starts 2.73 us later, 30 ns after an edge, so its words come latest
