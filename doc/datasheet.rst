@@ -22,10 +22,11 @@ Block diagram
                │ ├─ISW──► swing_ctrl ──VBP──► loads of every STSCL gate
                │ └─IREP─► wl_level ──VWL──► wl_driver x17 ──WL[15:0], MWL──┐
     EN ──┐                                                                ▼
-    CLK ─┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──► rom_core: 16 x rom_column
-    TEST ┘        ▲                                              (cells, reference slice,
-                  └────────────── DOUT[15:0] ─────────────────   precharge, comparator, converter)
-    wilrom_seq ──► DATA[15:0], ADDR[3:0], VALID, SIG[15:0], DONE
+    CLK ─┤                                                      rom_core: 16 x rom_column
+    TEST ┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──►  (cells, reference slice,
+    VOTE ┘        ▲                                              precharge, comparator, converter)
+                  └────────────── DOUT[15:0] ─────────────────
+    wilrom_seq ──► DATA[15:0], ADDR[3:0], COPY[1:0], VALID, SIG[15:0], DONE
 
 Pins
 ----
@@ -47,6 +48,10 @@ Pins
    * - TEST
      - input
      - High selects the margin read. It is sampled once during the wake.
+   * - VOTE
+     - input
+     - High selects the voted read of the three copies, and with TEST high the margin read of each copy in turn
+       (48 words). It is sampled with TEST. The array of this release holds one copy, so every read reads it.
    * - IBIAS
      - input
      - Master bias, 50 nA sunk into a diode-connected nfet to VSS. It flows in sleep as well.
@@ -56,9 +61,14 @@ Pins
    * - ADDR[3:0]
      - output
      - Index of the word on DATA.
+   * - COPY[1:0]
+     - output
+     - Copy of the word on DATA: 0 in a single read, 3 in a voted read, 0 to 2 in turn in a margin read with
+       VOTE high.
    * - VALID
      - output
-     - High for one clock cycle per word, words 0 to 15 in order.
+     - High for one clock cycle per word, words 0 to 15 in order (copy by copy in a margin read with VOTE
+       high).
    * - SIG[15:0]
      - output
      - Signature of the 16 words, valid while DONE is high.

@@ -13,8 +13,10 @@ converter to CMOS. The wordline high level comes from a replica of the cell carr
 driven onto the rail by matched source followers with a class-AB push, so the cell current tracks the bias.
 Each wordline driver latches its select on a row clock that opens several nanoseconds after CLK rises, so the
 row changes only after every column's master has cut its input pair. A margin read (TEST high) raises the
-reference to three quarters of a cell. The sequencer counts rows with a 5-bit step counter decoded to SEL, and
-its clock, like the read path's, stops while EN is low and after DONE.
+reference to three quarters of a cell. The sequencer counts rows and copies with a 6-bit step counter decoded to SEL, and
+its clock, like the read path's, stops while EN is low and after DONE. It also samples VOTE at wake and drives
+the copy enables CEN[2:0] and COPY[1:0] for the voted read of three copies and the margin read of each copy in
+turn (48 words). The array holds one copy so far, so CEN drives nothing and every read reads that copy.
 
 The column is drawn by one Magic script from the kit's device generators (`layout/rom_column.tcl`), with
 BL and RBL in metal2 over their drains and a grounded shield between them. It is DRC clean in the kit's
@@ -40,10 +42,11 @@ sequencer in Icarus through ngspice's d_cosim.
             │ └─IREP─► wl_level ──VWL──► wl_driver x17 ──WL[15:0], MWL──┐
  CLK, ANA_EN ──► row_clock ──ROWCLK──► wl_driver x17                    │
  EN ──┐                                                                ▼
- CLK ─┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──► rom_core: 16 x rom_column
- TEST ┘        ▲                                              (cells, reference slice,
-               └────────────── DOUT[15:0] ─────────────────   precharge, comparator, converter)
- wilrom_seq ──► DATA[15:0], ADDR[3:0], VALID, DONE, SIG[15:0]
+ CLK ─┤                                                      rom_core: 16 x rom_column
+ TEST ┼──► wilrom_seq ──SEL[15:0], MARGIN, ANA_EN, BOOST──►  (cells, reference slice,
+ VOTE ┘        ▲                                              precharge, comparator, converter)
+               └────────────── DOUT[15:0] ─────────────────
+ wilrom_seq ──► DATA[15:0], ADDR[3:0], COPY[1:0], VALID, DONE, SIG[15:0]
 ```
 
 ## Results
