@@ -1,5 +1,5 @@
-wilrom comparator input offset, input difference ramped through the trip point, read at the latch output
-.param vdd=1.8 ramp_start=8u ramp_span=60u ramp_from=-30m ramp_to=30m
+wilrom comparator input offset, bitlines precharged and discharged as in a read, their difference stepped through the trip point
+.param vdd=1.8 period=1u sweep_start=8.25u steps=80 i_common=15n i_span=10.8n c_line=26.7f
 
 * supply, master bias and swing control
 vdda_source vdda_in 0 {vdd}
@@ -14,41 +14,87 @@ rboost boost_drive boost 1k
 xbias ibias isw irep vbd en vdda 0 bias
 xswing ibias isw en boost vbp vrep vrep vdda 0 swing_ctrl
 cwirevbp vbp 0 40f
+cwirevbd vbd 0 80f
 
-* clock through 1 kohm into the column's clock inverters, here kit cells
-vclk_source clk_drive 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+* clock through 1 kohm and a boundary cell, as the column bench drives it
+vclk_source clk_drive 0 pulse(0 {vdd} 0 5n 5n 495n {period})
 rclk clk_drive clk_pin 1k
-xclkb clk_pin 0 0 vdda vdda clkb sky130_fd_sc_hd__inv_1
-xclki clkb 0 0 vdda vdda clki sky130_fd_sc_hd__inv_1
+xbufclk clk_pin 0 0 vdda vdda clk sky130_fd_sc_hd__buf_1
+cwireclk clk 0 60f
 
-* bitline pair around vdda - 0.2 V, difference ramped
-vcommon common 0 {vdd-0.2}
-vdiff_p inp_drive common pwl(0 {ramp_from/2} {ramp_start} {ramp_from/2} {ramp_start+ramp_span} {ramp_to/2})
-vdiff_n common inn_drive pwl(0 {ramp_from/2} {ramp_start} {ramp_from/2} {ramp_start+ramp_span} {ramp_to/2})
-rinp inp_drive inp 1k
-rinn inn_drive inn 1k
-cinp inp 0 20f
-cinn inn 0 20f
+* the column's clock gate, enable inverter and precharge gate chain
+xclkbp clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkbpen clkb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkbn clkb clk clkbm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkbnen clkbm en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkip clki clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclkin clki clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenbp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenbn enb en 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrampon rampsrc clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp0 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xramp1 ramp vbd rampsrc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrampreset ramp clkb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpchup pchb clki vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpchdn pchb ramp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* comparator, converter and the boundary cell it drives
-xsense inp inn clki clkb ibias vbp en qp qn vdda 0 sense_comparator
+* bitline pair, precharged and clamped by the column's own devices
+xprebl bl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xprerbl rbl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclampbl bl enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclamprbl rbl enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cbl bl 0 {c_line}
+crbl rbl 0 {c_line}
+
+* Cell and reference currents. Their difference steps by i_span/steps in the middle of each precharge, from
+* BL falling faster to RBL falling faster, so each evaluation starts from a held line.
+.func excess(t) = i_span * (min(max(floor((t - sweep_start) / period), 0), steps) / steps - 0.5)
+bcell bl 0 i = i_common - excess(time) / 2
+bref rbl 0 i = i_common + excess(time) / 2
+
+* comparator as the column connects it, converter and the boundary cell it drives
+xsense rbl bl clki clkb ibias vbp en qp qn vdda 0 sense_comparator
 xconvert qp qn clkb en dout vdda 0 stscl_to_cmos
 xload dout 0 0 vdda vdda dout_pad sky130_fd_sc_hd__buf_1
 
-* KLU and a 10 ns step limit: the trip is read at the slave latch, and three samples gave the same offset as
-* with 2 ns at a third of the CPU time (design notes, Sign-off time)
+.csparam vdd={vdd} period={period} sweep_start={sweep_start} steps={steps}
 .option klu
 
 .control
 set num_threads=1
-save v(dout) v(inp) v(inn) v(qp) v(qn)
-tran 10n 70u 0 10n
+save v(qp) v(qn) v(dout) v(bl) v(rbl) v(clkb)
+tran 10n 90u 0 10n
+let half = vdd / 2
+let line_difference = v(bl) - v(rbl)
 let slave_difference = v(qp) - v(qn)
-meas tran trip when slave_difference=0 rise=last
-let decision = floor(trip * 1e6) * 1e-6 - 2e-9
-let input_difference = v(inp) - v(inn)
-meas tran offset_v find input_difference at=$&decision
-let offset_mv = offset_v * 1000
-print offset_mv
+
+* Each decision is read at the slave latch 0.4 us after the edge, while it tracks the master. The converter
+* after it regenerates within one 10 ns step and can settle either way, so DOUT is not read here.
+let cycle = 0
+let changes = 0
+while cycle <= steps
+  let search_from = sweep_start + (cycle + 0.5) * period
+  meas tran decision_time when v(clkb)=$&half fall=1 td=$&search_from
+  meas tran line_v find line_difference at=$&decision_time
+  let read_at = decision_time + 0.4 * period
+  meas tran slave_v find slave_difference at=$&read_at
+  let decision = slave_v gt 0
+  if cycle gt 0
+    if decision ne previous
+      let changes = changes + 1
+      if changes eq 1
+        let last_v = previous_line
+        let first_v = line_v
+      end
+    end
+  end
+  let previous = decision
+  let previous_line = line_v
+  let cycle = cycle + 1
+end
+
+let offset_mv = 500 * (first_v + last_v)
+let step_mv = 1000 * abs(first_v - last_v)
+print offset_mv step_mv changes
 .endc
 .end

@@ -1,7 +1,17 @@
 .subckt bias ibias isw irep vbd en vdda vss
-* master diode, two units carry IBIAS
-xmaster0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ l=4 keeps the copies within 2% over the drain range
-xmaster1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* master diode, stacked units carry IBIAS
+* its threshold mismatch moves every copy on vbn, and the two units it had gave vwl 1.6 mV of sigma. nine
+* units in series strings keep the copies' geometry, and the string of three takes back the stacks' extra
+* current, so the copies run about 3% above the two-unit master's.
+xmaster0 ibias ibias master0_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ l=4 keeps the copies within 2% over the drain range
+xmaster1 master0_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster2 ibias ibias master1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster3 master1_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster4 ibias ibias master2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster5 master2_1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster6 ibias ibias master3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster7 master3_1 ibias master3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster8 master3_2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * swing reference sink, two units
 xsw0 swtail ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
