@@ -43,10 +43,10 @@ xprebl bl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 xprerbl rbl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclampbl bl enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclamprbl rbl enb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cbl bl 0 {c_line}
+cbl bl 0 {c_line}    $ with the devices on it, 34 fF a line at tt
 crbl rbl 0 {c_line}
 
-* Cell and reference currents. Their difference steps by i_span/steps in the middle of each precharge, from
+* cell and reference currents. their difference steps by i_span/steps in the middle of each precharge, from
 * BL falling faster to RBL falling faster, so each evaluation starts from a held line.
 .func excess(t) = i_span * (min(max(floor((t - sweep_start) / period), 0), steps) / steps - 0.5)
 bcell bl 0 i = i_common - excess(time) / 2
@@ -68,7 +68,7 @@ let half = vdd / 2
 let line_difference = v(bl) - v(rbl)
 let slave_difference = v(qp) - v(qn)
 
-* Each decision is read at the slave latch 0.4 us after the edge, while it tracks the master. The converter
+* each decision is read at the slave latch 0.4 us after the edge, while it tracks the master. the converter
 * after it regenerates within one 10 ns step and can settle either way, so DOUT is not read here.
 let cycle = 0
 let changes = 0

@@ -756,3 +756,94 @@ to 2.44%) and met it at the read cut short and at the re-wake (0.39 to 0.77%). T
 on eight threads is not met; the power bench (started about 18 minutes in, after the reads and the wake) and
 the wordline loop's fault set the time.
 
+
+Offset bench at the read's common mode
+--------------------------------------
+
+The offset bench held both comparator inputs at VDD-0.2 V from 1 kohm and ramped their difference. In a read
+both bitlines start above VDDA once the precharge gate rises (the precharge pfets' gate charge kicks them, to
+about 1.86 V at tt in this bench) and fall by about 0.2 V before the sense edge, so the bench measured the
+offset at a common mode the column never has. It now precharges two lines with the column's own clock gate,
+precharge gate chain, precharge pfets and sleep clamps, and in the clock's low half the lines float on 34 fF
+each with the comparator's inputs (26.7 fF placed, the rest from the devices, read from the discharge slope at
+tt). Two 15 nA sinks discharge them. Their difference steps once a cycle in the middle of the precharge, so
+that BL minus RBL at the sense edge sweeps from -72 to +72 mV in 80 cycles of 1.8 mV. Each decision is read at
+the slave latch, and ``offset_mv`` is the midpoint of BL minus RBL at the clkb fall of the last decision before
+the change and of the first after it. ``changes`` counts the decision changes over the sweep and must be 1.
+
+The first version read the decisions at DOUT. In one sample DOUT gave a single-cycle pulse 17 cycles before the
+slave latch changed its decision, and the bench printed -14.6 mV for a comparator that tripped at +2.2 mV. The
+converter regenerates within one 10 ns step (Converter decisions lost to the time step), so the bench reads
+the slave latch instead. A sweep of +-36 mV left 3 of 30 samples at ff_hot without a change; one of them
+tripped at +39 mV in a wider sweep, so the sweep is +-72 mV.
+
+A 10 mV source in series with the comparator's RBL input moved the nominal trip at tt by +10.47 and -12.23 mV
+(11.35 mV both ways with steps of 0.88 mV). The master tracks the falling lines with a lag, so a static skew
+counts about 1.14 times against the difference at the edge.
+
+.. list-table:: Offset sigma, 30 fixed-seed samples
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Inputs at VDD-0.2 V from 1 kohm (commit 302d238)
+     - 6.76 mV
+     - 6.29 mV
+     - 7.98 mV
+   * - Lines precharged and floating (commit a0b1581)
+     - 9.98 mV
+     - 9.06 mV
+     - 13.25 mV
+
+The row offset_sigma (10 mV) is missed at ff_hot, where one sample tripped at +37.4 mV, and tt stands at its
+limit. With one device pair left mismatched and every other transistor's mismatch taken out (``mult=1e6`` in
+scratch copies, 20 samples at tt, the +-36 mV sweep and the two-unit master), the input pair gave 4.65 mV, the
+master loads 8.81 mV and the master latch pair 5.52 mV. The pair is near its budget of 4 mV, while the loads and
+the latch count about twice their 3.4 and 1.6 mV. In a read the cut switches (xmswn and xmswp, gate clkb at
+VDDA) hold the pair's drains at 1.10 V at tt (1.31 V at ff_hot) while its source follows the bitlines, so the
+pair has 26 mV of VDS 100 ns into the evaluation and 170 mV at the sense edge. A master gain lowered by that
+headroom is the likely reason the output side counts more than on the static bench, but it is not shown. The
+comparator is not resized here, because larger loads slowed VBP's wake before (Master pulled through its input
+pair while it holds) and the drawn column would have to follow.
+
+Wordline level and the master diode
+-----------------------------------
+
+With one group of devices left mismatched at a time (30 samples at tt, scratch copies of commit 302d238),
+sigma(VWL) was 1.64 mV from the master diode alone, 0.90 mV from the IREP sink, 0.96 mV from wl_level's pfet
+mirror, 0.83 mV from the followers and 0.62 mV from the replica cells, against 2.01 mV for the whole. The
+master's threshold moves every copy on VBN, so a larger IREP sink alone could not reach 1.9 mV. Fifteen strings
+of two stacked units in the sink gave 2.11 mV, a new draw of the samples because the instance order changed.
+
+The master is now nine of its own units in series strings, three of two and one of three, so that the copies
+keep their geometry. Four strings of two left the copies about 7% low (VWL 2.5 mV low at tt). The string of
+three brings them to about 3% high, VWL 514.87 against 513.71 mV at tt, 555.53 against 554.02 mV at ss_cold and
+461.30 against 460.75 mV at ff_hot. The master's drain is its gate, so the larger master adds no wake kick, and
+its gate area is small beside the 9 pF reservoir. sigma(VWL) is 1.36 mV (commit a0b1581).
+
+.. list-table:: Master diode of two units and of nine stacked units, tt
+   :header-rows: 1
+
+   * - Figure
+     - Two units (302d238)
+     - Nine units (a0b1581)
+   * - sigma(VWL), 30 samples
+     - 2.01 mV
+     - 1.36 mV
+   * - Wordline loop, worst phase margin
+     - 63.15 deg
+     - 63.33 deg
+   * - Wordline loop, row and margin row settling
+     - 818.5 and 792.8 ns
+     - 819.2 and 802.7 ns
+   * - Wake, VBN off its sleep level at the three wakes
+     - 1.744, 0.539 and 0.538%
+     - 1.747, 0.559 and 0.544%
+   * - Wake, replica swing at the first sense edges
+     - 208.9 and 179.2 mV
+     - 215.3 and 185.0 mV
+   * - Wake, bits, word 0 and signatures wrong
+     - 0, 0 and 0
+     - 0, 0 and 0
