@@ -847,3 +847,10 @@ its gate area is small beside the 9 pF reservoir. sigma(VWL) is 1.36 mV (commit 
    * - Wake, bits, word 0 and signatures wrong
      - 0, 0 and 0
      - 0, 0 and 0
+
+At ff_hot the wake bench put VBN 2.450, 0.789 and 0.771% off its sleep level at the three wakes against 2.443,
+0.766 and 0.759% with the two-unit master, and at ss_cold 1.290, 0.416 and 0.400% (1.29% at the first wake in
+the sign-off run of commit 05be4e8). The copies' 3% moves the first wake's miss by less than 0.01 point. Every
+bit, word 0 and signature was right at both corners. The replica swing at the first sense edges rose with the
+bias, to 189.8 and 158.4 mV at ff_hot (186.9 and 156.0 mV before) and 239.4 and 207.6 mV at ss_cold, which
+leaves ss_cold further above the stretch range of swing_level.
