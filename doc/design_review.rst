@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed against the specification before design work started, by reviewers who had no
 part in it and who worked concrete cases by hand. A second reading of the plan added two cases on verification
 (rows 10 and 11), and a review of the first read path, with its netlists, benches and waveforms, added rows 12 to
-17. A review of the signed-off read path added rows 18 to 25. Each finding is listed with the case that failed, its effect, the fix taken and the run that
+17. A review of the signed-off read path added rows 18 to 25, and a review of the vote and the power plan rows 26 and 27. Each finding is listed with the case that failed, its effect, the fix taken and the run that
 now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
 
 .. list-table::
@@ -216,3 +216,20 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
      - Costs margin to active_current
      - Fewest flops and gated clocks, as in row 18. The stretch row is not expected from this design.
      - ``power`` at tt.
+   * - 26
+     - Worked from the rows: the offset sigma (9.49 mV) and sigma(VWL) (2.495 mV), each from 30 samples, passed
+       inside their own sampling error. The 90% bounds on the true sigma reach 12.1 and 3.19 mV, so another
+       seed would fail either row about a third to a half of the time.
+     - A row that shows less than it seems
+     - Design to at most 7.7 mV and 1.9 mV from 30 samples. The master diode in nine stacked units took sigma(VWL)
+       from 2.01 to 1.36 mV, and the row wordline_level_sigma is held at 1.9 mV. The offset misses 7.7 mV
+       (``signoff/pending``, offset_sigma_margin).
+     - ``offset`` and ``wordline_level`` (rows offset_sigma, wordline_level_sigma).
+   * - 27
+     - Read and worked by hand: the offset bench held both inputs at VDD - 0.2 V through 1 kohm, while in the
+       column both bitlines start each evaluation above VDDA once the precharge lets go.
+     - The offset row was measured at a common mode the column never has
+     - The offset bench precharges the comparator's inputs as the column does and lets them float on 34 fF,
+       discharged by currents whose difference steps from cycle to cycle (design notes, Offset bench at the
+       read's common mode). Its sigma is 9.98 mV at tt against 6.76 mV from the old bench.
+     - ``offset`` (row offset_sigma).

@@ -18,7 +18,7 @@ EVAL_TIME = 490e-9
 
 # the offset row's figure (benches/offset.sp, 30 fixed-seed samples at tt); thirty transients would take
 # this bench well past its time, so the same figure stands at every corner
-OFFSET_SIGMA = 9.49e-3
+OFFSET_SIGMA = 9.98e-3
 
 # sigma(VWL), the wordline_level_sigma row's limit
 WORDLINE_SIGMA = 2.5e-3
