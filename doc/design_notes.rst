@@ -797,8 +797,8 @@ counts about 1.14 times against the difference at the edge.
      - 9.06 mV
      - 13.25 mV
 
-The row offset_sigma (10 mV) is missed at ff_hot, where one sample tripped at +37.4 mV, and tt stands at its
-limit. With one device pair left mismatched and every other transistor's mismatch taken out (``mult=1e6`` in
+The row offset_sigma (at most 10 mV) is judged at tt, where it stands at its limit. At ff_hot, which no row
+judges, the sigma is well above it and one sample tripped at +37.4 mV. With one device pair left mismatched and every other transistor's mismatch taken out (``mult=1e6`` in
 scratch copies, 20 samples at tt, the +-36 mV sweep and the two-unit master), the input pair gave 4.65 mV, the
 master loads 8.81 mV and the master latch pair 5.52 mV. The pair is near its budget of 4 mV, while the loads and
 the latch count about twice their 3.4 and 1.6 mV. In a read the cut switches (xmswn and xmswp, gate clkb at
