@@ -854,3 +854,29 @@ the sign-off run of commit 05be4e8). The copies' 3% moves the first wake's miss 
 bit, word 0 and signature was right at both corners. The replica swing at the first sense edges rose with the
 bias, to 189.8 and 158.4 mV at ff_hot (186.9 and 156.0 mV before) and 239.4 and 207.6 mV at ss_cold, which
 leaves ss_cold further above the stretch range of swing_level.
+
+Three copies and the sign-off's memory
+--------------------------------------
+
+A three-copy array (three local bitlines and reference lines a column with their copy switches, drivers with
+three outputs and latched copy enables) was drawn and simulated, but it is not in the sign-off. It adds about
+1,700 kit transistors to every whole-circuit deck. Each kit transistor carries its own copies of the kit's 48
+binned models, about 0.8 MB in ngspice, so a whole-circuit read grew from 1.76 to 3.10 GB of resident memory and
+the power deck with the sequencer's gates to 4.51 GB (``signoff sim``, tt and ss_cold). A voted read at ss_cold
+on the drawn three-copy column took 15.5 CPU minutes against about 9 for a single-copy read, and read every bit
+and the signature right. Eight whole-circuit runs side by side would need about 25 GB of the machine's 24 GB, and
+a schematic run of a single and a voted power deck side by side was ended by the kernel's out-of-memory killer
+while three other simulations ran. The sign-off with three copies would have to run five or six jobs at once
+and would take well over the 120 minutes of a landing (an estimate from those single runs). Until the decks
+hold fewer kit transistors, the array keeps one copy, and the sequencer's copy enables drive nothing.
+
+Sign-off with the sequencer's copy modes
+----------------------------------------
+
+``.ci/run`` on a clean clone of commit 66ac3c0 with an empty HOME took 85.5 minutes on this eight-thread machine,
+with nothing else running. It passed the 144 tests; the column ended SIGNOFF PASS (rows 126 s, layout fault
+156 s) and the read path SIGNOFF OPEN with only rows of ``signoff/pending`` open (rows 3421 s, faults 1243 s),
+its six planted faults caught. The flow, whose rows come last, now ends the rows' stage, about 57 minutes in.
+The stacked master diode moved the figures a little: active current 10.75 uA at tt (10.63 uA before), worst
+bitline differential 136.87 mV at ss_cold (132.99 mV), VBN at the first wake 2.45% at ff_hot (2.44%), and
+sigma(VWL) 1.357 mV (2.01 mV).

@@ -51,13 +51,13 @@ sequencer in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 05be4e8 with an empty HOME, read from its
-report and run folders. It passed the 142 tests, and its last lines were SIGNOFF PASS for the column's
+The figures below come from `.ci/run` on a clean clone of commit 66ac3c0 with an empty HOME, read from its
+report and run folders. It passed the 144 tests, and its last lines were SIGNOFF PASS for the column's
 configuration and SIGNOFF OPEN for the read path's, whose open items are all rows of `signoff/pending`: the
-five rows of the voted read, which is not built yet, and rewake_bias_settled. The read path's 30 other rows
-were met, and its five planted faults and the column's layout fault were each caught. The run took 78.1
-minutes on this eight-thread machine, with two waveform benches of the datasheet sharing it for its first 27
-minutes (column: rows 124 s, layout fault 161 s; read path: rows 2994 s, faults 1212 s).
+five rows of the voted read, which the single-copy array cannot give, and rewake_bias_settled. The read path's
+30 other rows were met, and its six planted faults and the column's layout fault were each caught. The run took
+85.5 minutes on this eight-thread machine (column: rows 126 s, layout fault 156 s; read path: rows 3421 s,
+faults 1243 s). The commits after it change only documents.
 
 Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
 simulated the extracted column (capacitance only) with the other blocks as schematics, which the sign-off
@@ -74,32 +74,35 @@ transistor run of the extracted column at each corner.
 | EN to first valid word, later of two EN phases (us) | at most 8 | 5.982 | ff_hot | extracted column | met |
 | Word 0 bits wrong, both EN phases | 0 | 0 | every corner | extracted column | met |
 | Wake bench: two full reads and the read cut short between them, bits and signatures wrong | 0 | 0 | every corner | extracted column | met |
-| VBN off its sleep level at each wake's first wordline (%) | at most 1 | 2.44 | ff_hot, first wake | extracted column | open (`signoff/pending`) |
-| Active current of the whole IP at 1.8 V, sequencer at transistor level (uA) | at most 12 (stretch 6) | 10.63 | tt | extracted column | met, stretch missed |
+| VBN off its sleep level at each wake's first wordline (%) | at most 1 | 2.45 | ff_hot, first wake | extracted column | open (`signoff/pending`) |
+| Active current of the whole IP at 1.8 V, sequencer at transistor level (uA) | at most 12 (stretch 6) | 10.75 | tt | extracted column | met, stretch missed |
 | Power bench's read, bits and signature wrong | 0 | 0 | tt | extracted column | met |
 | Sleep current of VDDA, EN low (nA) | at most 50 | 4.32 | ff_hot | extracted column | met |
-| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 132.99 | ss_cold | extracted column | met |
-| Column differential, the column's own configuration (mV) | at least 100 | 133.07 | ss_cold | extracted column | met |
+| Bitline differential at the sense edge, worst bit (mV) | at least 100 | 136.87 | ss_cold | extracted column | met |
+| Column differential, the column's own configuration (mV) | at least 100 | 136.79 | ss_cold | extracted column | met |
 | Margin read flags both weak cells | 1 | 1 | every corner | extracted column | met |
 | Margin read, nominal bits wrong | 0 | 0 | every corner | extracted column | met |
-| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 49.06 | fs_cold | schematic | met |
-| Wordline boost loop phase margin, every state (deg) | at least 45 | 51.15 | ff_hot | extracted column | met |
-| Comparator offset sigma, 30 samples (mV) | at most 10 | 6.76 | tt | schematic | met |
-| VWL sigma over 30 mismatch samples (mV) | at most 2.5 | 2.01 | tt | schematic | met |
-| Model against transistors, differential error (%) | at most 15 | 5.86 | ss_cold | model against extracted column | met |
-| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -3972 | ff_hot | model | met |
+| Voted read of three copies (five rows) | | | | | open (`signoff/pending`): the array holds one copy |
+| Swing loop phase margin, BOOST low and high (deg) | at least 45 | 49.79 | fs_cold | schematic | met |
+| Wordline boost loop phase margin, every state (deg) | at least 45 | 51.10 | ff_hot | extracted column | met |
+| Comparator offset sigma, 30 samples, bitlines precharged and floating (mV) | at most 10 | 9.98 | tt | schematic | met, design target of 7.7 missed |
+| VWL sigma over 30 mismatch samples (mV) | at most 1.9 (2.5 in the plan) | 1.36 | tt | schematic | met |
+| Model against transistors, differential error (%) | at most 15 | 5.45 | ff_hot | model against extracted column | met |
+| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -4066 | ff_hot | model | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | logic | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | logic | met |
-| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 297.06 | flow | layout of the sequencer | met |
-| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.113 | flow | layout of the sequencer | met |
+| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 297.55 | flow | layout of the sequencer | met |
+| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.117 | flow | layout of the sequencer | met |
 | Sequencer routing violations | 0 | 0 | flow | layout of the sequencer | met |
 
-The whole IP's 10.63 uA at tt is VDDA 8.64 uA, the boundary cells 0.43 uA and the sequencer 1.56 uA. The
-reads with the sequencer in Icarus, which count VDDA and the boundary cells only and which the specification
-does not judge away from tt, drew 8.17 (sf_hot) to 10.22 uA (ff_hot). The replica swing at the first sense
-edge of the wake bench's two full reads, a stretch row, ranged from 156.0 to 229.3 mV against 180 to 220 mV. The model's
-estimate of margin reads that flag a nominal cell is above the budget of 0.1% of parts at ss_cold and fs_cold
-(`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run.
+The whole IP's 10.75 uA at tt is VDDA 8.72 uA, the boundary cells 0.43 uA and the sequencer 1.60 uA. The
+replica swing at the first sense edge of the wake bench's two full reads, a stretch row, ranged from 158.4 to
+239.4 mV against 180 to 220 mV. The comparator's offset was measured with the bitlines precharged and floating
+as in a read, which gives 9.98 mV at tt where the row judges it and 13.25 mV at ff_hot in a run outside the
+sign-off, against 6.76 mV from the earlier bench that held both inputs at VDD - 0.2 V (`signoff/pending`,
+offset_sigma_margin). The model's estimate of margin reads that flag a nominal cell is above the budget of 0.1%
+of parts at ss_cold and fs_cold (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at
+every corner from the same run.
 
 ## Set-up and use
 
