@@ -206,11 +206,11 @@ the signature. The trip point is the cell strength, as a fraction of a nominal c
 margin read's differential just meets three sigmas of the comparator's offset. It comes from the behavioural
 model (``doc/model.md``), fed by the block benches at each corner.
 
-The model puts the trip point at 0.835 (ff_hot) to 0.877 (ss_cold) of a nominal cell. A cell drawn at half
+The model puts the trip point at 0.839 (ff_hot) to 0.878 (ss_cold) of a nominal cell. A cell drawn at half
 width, and the bench's cell at w=0.6 um (0.59 to 0.70 of a cell), lie below it at every corner, and a nominal
 cell lies above it. The margin bench flagged both weak cells and no nominal bit at every corner (rows
 margin_flags_weak and margin_passes_nominal). The model's probability that a margin read flags a nominal cell
-somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.28 (0.53%) at ss_cold and 10^-2.76
+somewhere on a part of 128 programmed cells is 10^-3.17 at tt, but 10^-2.27 (0.54%) at ss_cold and 10^-2.76
 (0.17%) at fs_cold, above the budget of 0.1% of parts. That item is open in ``signoff/pending``.
 
 .. figure:: datasheet_margin_trip.png
@@ -218,7 +218,7 @@ somewhere on a part of 128 programmed cells is 10^-3.22 at tt, but 10^-2.28 (0.5
    Margin read differential against cell strength at the five corners, from the model bench's figures (cell,
    reference and margin device currents and the bitline capacitance at each corner) and the margin_trip
    function of ``model/wilrom_model.py``. The dots mark the trip points. Model bench in the sign-off run of
-   commit 05be4e8.
+   commit 66ac3c0.
 
 Electrical characteristics
 --------------------------
@@ -237,16 +237,16 @@ Further figures that no row judges are read from the benches' logs.
 
 .. include:: datasheet_figures.rst
 
-The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit 05be4e8 with an empty
+The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit 66ac3c0 with an empty
 HOME, which ended SIGNOFF PASS for the column and SIGNOFF OPEN for the read path with only the rows of
-``signoff/pending`` open: the voted read's rows, which wait for the voted read, and the master bias's settling
-at the first wordline of each wake, 2.44% at ff_hot against 1%.
+``signoff/pending`` open: the voted read's rows, which the single-copy array cannot give, and the master bias's
+settling at the first wordline of each wake, 2.45% at ff_hot against 1%.
 
 The active current is the whole IP's, with the sequencer as its gate-level netlist of kit cells at transistor
-level: 10.63 uA at tt (VDDA 8.64 uA, boundary cells 0.43 uA, sequencer 1.56 uA), against 12 uA, from a read with
+level: 10.75 uA at tt (VDDA 8.72 uA, boundary cells 0.43 uA, sequencer 1.60 uA), against 12 uA, from a read with
 no wrong bit and the right signature. Two stretch rows are missed. The active current is above the 6 uA
 stretch, and the replica swing at the first sense edges of the wake bench's two full reads ranges from
-156.0 mV (ff_hot, the read 2.73 us after the read cut short) to 229.3 mV (ss_cold, the first read) against 180 to 220 mV.
+158.4 mV (ff_hot, the read 2.73 us after the read cut short) to 239.4 mV (ss_cold, the first read) against 180 to 220 mV.
 
 Sleep current
 -------------
@@ -276,22 +276,22 @@ Sequencer
      - Value
      - Flow figure
    * - Worst setup slack
-     - 297.06 ns
+     - 297.55 ns
      - flow.setup_slack_ns
    * - Worst hold slack
-     - 0.113 ns
+     - 0.117 ns
      - flow.hold_slack_ns
    * - Routing violations
      - 0
      - flow.route_violations
    * - Total power at 1 MHz, ff_n40C_1v95
-     - 0.909 uW
+     - 0.826 uW
      - flow.power_uw
 
-The figures come from the flow bench in the sign-off run of commit 05be4e8. The power is the flow's estimate
+The figures come from the flow bench in the sign-off run of commit 66ac3c0. The power is the flow's estimate
 with its default switching activity. The active current row counts the sequencer from the power bench, which
 runs its gate-level netlist (yosys with the tt Liberty, without the flow's clock trees) at transistor level:
-1.56 uA at tt during a read. The benches that run at every corner keep the sequencer in Icarus.
+1.60 uA at tt during a read. The benches that run at every corner keep the sequencer in Icarus.
 
 Layout
 ------
@@ -317,7 +317,7 @@ schematic in LVS.
      - same
    * - Area
      - 6298 um2
-     - same, and ``rom_column.area_um2`` = 6297.91 in the sign-off run of commit 05be4e8
+     - same, and ``rom_column.area_um2`` = 6297.91 in the sign-off run of commit 66ac3c0
    * - Wiring capacitance, extracted
      - 405.6 fF
      - ``rom_column.wiring_fF`` in the same run
@@ -338,22 +338,22 @@ Plots
    rows). The sense bench of the read path's configuration and the column bench of the column's each read two
    drawn columns, one with every cell programmed and one with none, with the other columns stood in for by
    their loads; the column bench takes the blocks around the column from the deck. Sign-off run of commit
-   05be4e8.
+   66ac3c0.
 
 .. figure:: datasheet_sense.png
 
    BL and RBL of two extracted columns, one with every cell programmed and one with none, through the reads of
    rows 0 and 1 at tt. The pair is precharged while CLK is high and discharges while CLK is low, and the
    comparator decides at the rising edge. The column bench, which writes its waveforms, run as
-   ``datasheet_column`` by ``signoff sim signoff/records/datasheet.toml`` at commit 7f1581b. Its worst differential at
-   tt, 140.60 mV, is the sense bench's in the sign-off run.
+   ``datasheet_column`` by ``signoff sim signoff/records/datasheet.toml`` at commit f5997c0. Its worst differential at
+   tt, 143.24 mV, is the sense bench's in the sign-off run.
 
 .. figure:: datasheet_wake.png
 
    VDDA current at tt over the wake bench's three wakes of the whole circuit: a full read from EN at 0.97 us,
    a read from EN at 23.97 us that EN cuts short at 30.3 us, and a full read from EN at 33.03 us. The wake bench,
    which writes its waveforms, run as ``datasheet_wake`` by ``signoff sim signoff/records/datasheet.toml`` at
-   commit 7f1581b, where every word and both signatures read right.
+   commit f5997c0, where every word and both signatures read right.
 
 ``make datasheet RUN=<build/signoff folder of a run>`` runs the two waveform benches at tt into
 ``build/datasheet/sim`` and rewrites the generated tables and plots. Further ``signoff sim`` folders are passed
