@@ -868,7 +868,10 @@ and the signature right. Eight whole-circuit runs side by side would need about 
 a schematic run of a single and a voted power deck side by side was ended by the kernel's out-of-memory killer
 while three other simulations ran. The sign-off with three copies would have to run five or six jobs at once
 and would take well over the 120 minutes of a landing (an estimate from those single runs). Until the decks
-hold fewer kit transistors, the array keeps one copy, and the sequencer's copy enables drive nothing.
+hold fewer kit transistors, the array keeps one copy, and the sequencer's copy enables drive nothing. The
+power bench on the drawn three-copy column at tt (its two decks side by side, 58 minutes) read both reads right
+and put the whole IP at 10.78 uA in a single read and 12.55 uA in a voted read, so the voted read would also
+miss the 12 uA row until the switched wiring of the columns comes down.
 
 Sign-off with the sequencer's copy modes
 ----------------------------------------
