@@ -20,7 +20,7 @@ EVAL_TIME = 490e-9
 # this bench well past its time, so the same figure stands at every corner
 OFFSET_SIGMA = 9.98e-3
 
-# sigma(VWL), the wordline_level_sigma row's limit
+# sigma(VWL), the plan's budget of 2.5 mV; the wordline_level_sigma row holds the design to 1.9 mV
 WORDLINE_SIGMA = 2.5e-3
 
 PROGRAMMED_CELLS = 128
