@@ -12,9 +12,11 @@ if ! iverilog -g2012 -Wall -o "$out/wilrom_seq.vvp" rtl/wilrom_seq.sv; then
   exit 1
 fi
 
+# a bench and the figures that it must print, once each
 run_bench() {
-  local bench=$1 figure=$2
+  local bench=$1 figure
   local log="$out/$bench.log"
+  shift
 
   if ! iverilog -g2012 -Wall -o "$out/$bench.vvp" rtl/wilrom_seq.sv "logic/$bench.sv"; then
     echo "run.sh: logic/$bench.sv does not compile" >&2
@@ -35,13 +37,16 @@ run_bench() {
     echo "run.sh: $bench reported an error" >&2
     status=1
   fi
-  if [ "$(grep -Ec "^$figure = [0-9]+\$" "$log")" != 1 ]; then
-    echo "run.sh: $bench did not print exactly one '$figure = ' line" >&2
-    status=1
-  fi
+  for figure in "$@"; do
+    if [ "$(grep -Ec "^$figure = [0-9]+\$" "$log")" != 1 ]; then
+      echo "run.sh: $bench did not print exactly one '$figure = ' line" >&2
+      status=1
+    fi
+  done
 }
 
 run_bench wilrom_seq_tb failures
 run_bench wilrom_seq_reset unknown_outputs
+run_bench wilrom_seq_start_low start_low_unknown_outputs start_low_sleep_nonzero start_low_read_errors
 
 exit "$status"
