@@ -622,8 +622,27 @@ Sequencer reset lost behind its clock gate
 
 With the sequencer's clock stopped while EN is low, the flops saw no edge, and ``negedge EN`` fired neither in
 the testbench, which declared EN as 0, nor under d_cosim, so every output went unknown once EN rose. The reset
-now comes from a net, ``sleep = ~EN``, which d_cosim passes at time zero (checked with a small d_cosim deck), and
+then came from a net, ``sleep = ~EN``, which d_cosim passes at time zero (checked with a small d_cosim deck), and
 the testbench starts EN at x and drives it to 0 at 1 ns, as at power-up.
+
+Sequencer reset lost at time zero
+---------------------------------
+
+With EN declared ``logic EN = 0`` in a testbench, a variable's initial value that makes no event, and CLK running
+from time zero, the RTL in Icarus left 53 output bits unknown, among them SEL, DATA, VALID, DONE and SIG, and
+after EN rose at 3.01 us it raised no VALID within 30 us and left DONE and SIG unknown (logic bench, start-low
+case, commit a31ae36). The flops reset on the rising edge of the net ``sleep = ~EN`` of the note above, and its
+update from x to 1 at time zero came before the ``always_ff`` processes waited on it. The gated clock cannot make
+up for it: ``clock_on`` is 0 while EN is low and ~DONE, unknown, once EN rises. The logic benches set EN low
+from an initial block or after an unknown start, each an event that comes after the flops wait, so none showed
+it. ``sleep`` is now set by an ``always_comb``, which the SystemVerilog standard runs once at time zero after
+every procedure has started, so it rises while the flops wait. The start-low case then reads the 16 words and the
+signature right with no unknown output bit, and a copy with the old assignment is the planted fault
+sleep_from_net. yosys (``tools/seq_gates.tcl``) writes the same gate netlist byte for byte as before, so the
+transistor-level benches are unchanged, and silicon never had the fault, since its reset flops act on the level
+of their reset input. The flow's synthesis gave the same netlist but for its source paths, and ``flow/run.sh``
+the same setup and hold slack, 297.55 and 0.117 ns, with no routing violation. Under d_cosim the checkerboard
+read at tt read every bit and the signature right, its last word at 20.04 us (``signoff sim``).
 
 Decoded DONE and BOOST
 ----------------------

@@ -233,3 +233,9 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
        discharged by currents whose difference steps from cycle to cycle (design notes, Offset bench at the
        read's common mode). Its sigma is 9.98 mV at tt against 6.76 mV from the old bench.
      - ``offset`` (row offset_sigma).
+   * - 28
+     - Icarus: EN declared low from time zero makes no event, so the reset edge of sleep = ~EN was lost and no
+       word was read.
+     - Blocks sequencer_reset
+     - sleep from an always_comb, run at time zero.
+     - ``logic``, rows sequencer_start_low_*.

@@ -126,9 +126,12 @@ module wilrom_seq (
   // the crc register holds the running crc inverted, so that its reset value is the preset 0xFFFF
   assign SIG = DONE ? ~remainder : 16'h0000;
 
-  // the reset is taken from a net so that it has an edge at time zero even when EN starts low with none. The
-  // gated clock has no edge while EN is low, so nothing else would ever reset the model
-  assign sleep = ~EN;
+  // the flops reset on the rising edge of sleep, and the gated clock has no edge while EN is low, so nothing else
+  // resets them. An always_comb runs once at time zero after every procedure has started (IEEE Standard for
+  // SystemVerilog, 1800-2017, section 9.2.2.2), so sleep rises from unknown while the flops wait on it, also when
+  // EN is low from time zero with no event
+  always_comb
+    sleep = ~EN;
 
   always_ff @(posedge gated_clk or posedge sleep) begin
     if (sleep) begin

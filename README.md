@@ -114,7 +114,7 @@ Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PD
 | `make read` | Builds the sequencer and the array netlists and runs one wake and read of the checkerboard at tt, printing the 16 words. |
 | `make test` | Builds everything, draws the column, runs the Python tests and `signoff run` on `signoff/rom_column.toml` and `signoff/wilrom.toml` at every corner. This is what CI runs through `.ci/run`. |
 | `make layout` | Draws the column into `build/layout/rom_column.gds` and fails unless Magic's DRC finds no error. `make layout-image` renders `doc/rom_column_layout.png`. |
-| `logic/run.sh` | Compiles the sequencer with its self-checking testbench and its reset test in Icarus (into `$SIGNOFF_DIR`, else `build/logic`), runs them and prints `failures = N` and `unknown_outputs = N`. It fails when a compile or a run fails or a figure is missing. |
+| `logic/run.sh` | Compiles the sequencer with its self-checking testbench, its reset test and its start-low case in Icarus (into `$SIGNOFF_DIR`, else `build/logic`), runs them and prints `failures = N`, `unknown_outputs = N` and the start-low case's unknown output bits, checks with an output not 0 in sleep and read errors. It fails when a compile or a run fails or a figure is missing. |
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
 | `make margin-mismatch` | 30 fixed-seed mismatch samples of one column's margin read at tt and ss_cold (record, outside CI). |
 | `flow/run.sh` | Runs the sequencer through the OpenROAD flow scripts under `$FLOW_HOME` (sky130hd, slow and fast corners, two threads) into `$SIGNOFF_DIR` or `build/flow`, and prints the worst setup and hold slack, the routing violations, the derate and the total power at the fast corner. |
@@ -130,7 +130,7 @@ The Python scripts need numpy, scipy, matplotlib and pytest (`requirements.txt`)
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block |
 | `rtl/wilrom_seq.sv` | Wake-up read sequencer |
-| `logic/` | Icarus testbench and reset test of the sequencer, and their runner |
+| `logic/` | Icarus testbench, reset test and start-low case of the sequencer (EN low from time zero by a declared initial value, then a read), and their runner |
 | `tools/write_core.py` | Writes the array level `rom_core` from a pattern file |
 | `layout/rom_column.tcl` | Magic script that draws the column |
 | `flow/` | Flow configuration, SDC, hooks, runner and figure extraction of the sequencer |
