@@ -902,3 +902,15 @@ its six planted faults caught. The flow, whose rows come last, now ends the rows
 The stacked master diode moved the figures a little: active current 10.75 uA at tt (10.63 uA before), worst
 bitline differential 136.87 mV at ss_cold (132.99 mV), VBN at the first wake 2.45% at ff_hot (2.44%), and
 sigma(VWL) 1.357 mV (2.01 mV).
+
+Flow routing and the offset row at five corners
+-----------------------------------------------
+
+With the offset row judged at all five corners the offset bench runs 150 samples instead of 30, and the flow,
+whose rows come last in the sign-off's order, started 73 minutes into ``.ci/run`` (clean clone of commit
+2b68d2e). Its detailed routing then ran past the bench's 30 minutes, so the four flow rows gave no value. The
+router spent about 35 minutes of two threads on 16 met3 spacing faults between the pins on the right edge and the
+met3 via pads of the last met4 power strap, which stop 0.5 um short of that edge, one at each VDD rail that a pin
+met (``flow/run.sh`` alone, 2346 s). The flow now places no pin on the right edge (``PLACE_PINS_ARGS``): the
+router is clean after its fourth pass, and ``flow/run.sh`` alone took 151 s, with setup slack 297.35 ns, hold
+slack 0.1157 ns (0.1174 ns before) and no routing violation.

@@ -28,6 +28,9 @@ export PLACE_DENSITY    = 0.60
 # the ports face the boundary cells next to the macro, so they get no buffers of their own
 export DONT_BUFFER_PORTS = 1
 
+# no pins on the right edge, where the last met4 power strap's met3 via pads stop 0.5 um short of the die edge
+export PLACE_PINS_ARGS = -exclude right:*
+
 # clock trees for 1 MHz on the gated clocks alone: CLK reaches only the first clock gate's latch and AND gate,
 # so no buffer toggles in sleep, and the registers of each gated clock form one cluster behind small buffers
 export CTS_ARGS = -clk_nets {gated_clk capture_clk} -sink_clustering_enable -sink_clustering_size 40 \
