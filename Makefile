@@ -50,11 +50,11 @@ read: all
 	signoff sim signoff/wilrom.toml read_checkerboard --corner tt
 	grep -h "word" build/signoff/wilrom.sim.read_checkerboard/spec/read_checkerboard/tt/post.log
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
+# both configurations, the column's on the cores that the read path's planted faults leave idle (design notes,
+# Sign-off time with the offset row at five corners)
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	bash tools/run_signoff.sh
 
 # records made outside CI
 CROSSINGS := ss_cold_typical_passives,ff_hot_low_supply,ss_cold_low_passives,ff_hot_high_passives

@@ -816,8 +816,9 @@ counts about 1.14 times against the difference at the edge.
      - 9.06 mV
      - 13.25 mV
 
-The row offset_sigma (at most 10 mV) is judged at tt, where it stands at its limit. At ff_hot, which no row
-judges, the sigma is well above it and one sample tripped at +37.4 mV. With one device pair left mismatched and every other transistor's mismatch taken out (``mult=1e6`` in
+The row offset_sigma (at most 10 mV) holds at every corner. It stands at its limit at tt and is missed at
+ff_hot, well above it with one sample tripping at +37.4 mV, and at sf_hot and fs_cold, 10.11 and 10.15 mV
+(.ci/run on a clean clone of commit 2b68d2e). With one device pair left mismatched and every other transistor's mismatch taken out (``mult=1e6`` in
 scratch copies, 20 samples at tt, the +-36 mV sweep and the two-unit master), the input pair gave 4.65 mV, the
 master loads 8.81 mV and the master latch pair 5.52 mV. The pair is near its budget of 4 mV, while the loads and
 the latch count about twice their 3.4 and 1.6 mV. In a read the cut switches (xmswn and xmswp, gate clkb at
@@ -903,8 +904,8 @@ The stacked master diode moved the figures a little: active current 10.75 uA at 
 bitline differential 136.87 mV at ss_cold (132.99 mV), VBN at the first wake 2.45% at ff_hot (2.44%), and
 sigma(VWL) 1.357 mV (2.01 mV).
 
-Flow routing and the offset row at five corners
------------------------------------------------
+Sign-off time with the offset row at five corners
+-------------------------------------------------
 
 With the offset row judged at all five corners the offset bench runs 150 samples instead of 30, and the flow,
 whose rows come last in the sign-off's order, started 73 minutes into ``.ci/run`` (clean clone of commit
@@ -914,3 +915,11 @@ met3 via pads of the last met4 power strap, which stop 0.5 um short of that edge
 met (``flow/run.sh`` alone, 2346 s). The flow now places no pin on the right edge (``PLACE_PINS_ARGS``): the
 router is clean after its fourth pass, and ``flow/run.sh`` alone took 151 s, with setup slack 297.35 ns, hold
 slack 0.1157 ns (0.1174 ns before) and no routing violation.
+
+``.ci/run`` on a clean clone of commit 2c961c0 then passed, but took 7209 s, past the 120 minutes of a landing:
+12.5 minutes for the build, the tests and the column's configuration, 75.2 minutes for the read path's rows
+(the offset bench 150 runs, and the power bench, which the sign-off starts 13.5 minutes in behind the reads and
+the wake, 61 CPU minutes) and 30.4 minutes for its faults, where push_ten_copies runs the wordline loop at five
+corners, on one or two cores while the others stand idle. ``make test`` now starts the column's configuration
+once the read path's rows are judged, so that it runs beside the read path's faults
+(``tools/run_signoff.sh``), and prints both outputs when both have ended.

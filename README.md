@@ -112,7 +112,7 @@ Yosys, OpenROAD, the OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PD
 | Command | What it does |
 |---|---|
 | `make read` | Builds the sequencer and the array netlists and runs one wake and read of the checkerboard at tt, printing the 16 words. |
-| `make test` | Builds everything, draws the column, runs the Python tests and `signoff run` on `signoff/rom_column.toml` and `signoff/wilrom.toml` at every corner. This is what CI runs through `.ci/run`. |
+| `make test` | Builds everything, draws the column, runs the Python tests and `signoff run` on `signoff/wilrom.toml` and `signoff/rom_column.toml` at every corner (`tools/run_signoff.sh`: the column's starts once the read path's rows are judged, beside its planted faults), and prints both outputs, kept in `build/signoff/NAME.log`, once both have ended. This is what CI runs through `.ci/run`. |
 | `make layout` | Draws the column into `build/layout/rom_column.gds` and fails unless Magic's DRC finds no error. `make layout-image` renders `doc/rom_column_layout.png`. |
 | `logic/run.sh` | Compiles the sequencer with its self-checking testbench, its reset test and its start-low case in Icarus (into `$SIGNOFF_DIR`, else `build/logic`), runs them and prints `failures = N`, `unknown_outputs = N` and the start-low case's unknown output bits, checks with an output not 0 in sleep and read errors. It fails when a compile or a run fails or a figure is missing. |
 | `make wordline-mismatch` | 30 fixed-seed mismatch samples of the wordline level at tt. |
