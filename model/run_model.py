@@ -16,9 +16,14 @@ ROWS = 16
 # the pair 2 ns before the next rising edge, at 998 ns
 EVAL_TIME = 490e-9
 
-# the offset row's figure (benches/offset.sp, 30 fixed-seed samples at tt); thirty transients would take
-# this bench well past its time, so the same figure stands at every corner
+# the offset row's figure (benches/offset.sp, 30 fixed-seed samples at tt), the same at every corner
 OFFSET_SIGMA = 9.98e-3
+
+# the offset row's bench run as the sign-off runs its samples: the kit's mismatch on, seeds 1 to 30
+OFFSET_SEEDS = range(1, 31)
+# samples run four at a time, each one ngspice on one thread in a folder of its own; 30 samples take about
+# 11 CPU minutes at tt
+OFFSET_WORKERS = 4
 
 # sigma(VWL), the plan's budget of 2.5 mV; the wordline_level_sigma row holds the design to 1.9 mV
 WORDLINE_SIGMA = 2.5e-3
@@ -113,15 +118,50 @@ def write_deck(folder, name, source, header, netlist=None, standard_cells=False)
     return deck
 
 
-def mismatch_header(header, folder):
-    """The corner's header with the kit's mismatch switched on; the header's fixed seed stays."""
+def mismatch_text(header):
     text = Path(header).read_text()
     switched, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
     if count != 1:
         raise BenchError(f"{header} sets MC_MM_SWITCH=0 {count} times, not once")
+    return switched
+
+
+def mismatch_header(header, folder):
+    """The corner's header with the kit's mismatch switched on; the header's fixed seed stays."""
     path = Path(folder) / "header_mismatch.spice"
-    path.write_text(switched)
+    path.write_text(mismatch_text(header))
     return path
+
+
+def sample_header(header, folder, seed):
+    """The corner's header with the kit's mismatch on and the seed of one sample, as the sign-off writes it."""
+    text, count = re.subn(r"(?im)^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", mismatch_text(header))
+    if count != 1:
+        raise BenchError(f"{header} sets the seed {count} times, not once")
+    path = Path(folder) / "header_sample.spice"
+    path.write_text(text)
+    return path
+
+
+def offset_samples(folder, header):
+    """offset_mv of the offset bench for each seed of OFFSET_SEEDS, OFFSET_WORKERS at a time."""
+    waiting, running, offsets = list(OFFSET_SEEDS), [], []
+    try:
+        while waiting or running:
+            while waiting and len(running) < OFFSET_WORKERS:
+                seed = waiting.pop(0)
+                sample = Path(folder) / f"offset_seed{seed}"
+                sample.mkdir(exist_ok=True)
+                deck = write_deck(sample, f"offset_seed{seed}", ROOT / "benches/offset.sp",
+                                  sample_header(header, sample, seed), standard_cells=True)
+                running.append(start(deck))
+            offsets.append(finish(running.pop(0), ["offset_mv"])["offset_mv"])
+    finally:
+        for process, handle, _ in running:
+            process.kill()
+            process.wait()
+            handle.close()
+    return offsets
 
 
 def start(deck):
@@ -202,6 +242,7 @@ def main():
                        ["noise_uv", "master_gain"])
         caps = finish(start(write_deck(folder, "bitline_cap", here / "bitline_cap.sp", header, netlist)),
                       ["bitline_ff", "reference_ff"])
+        offset_bench = model.offset_sigma(offset_samples(folder, header)) * 1e-3
         rows = finish(column, row_names + ["differential_mv", "bit_errors"])
     finally:
         if column[0].poll() is None:
@@ -252,7 +293,11 @@ def main():
     figure("model against the extracted column, every row: the first rows are read before the bias settles from wake",
            "every_row_error_pct", every_row)
     figure("schematic: comparator noise in tracking, .noise from 1 Hz to 10 GHz, an estimate", "noise_uv", noise["noise_uv"])
-    figure("model parameter: the offset row's sigma", "offset_mv", OFFSET_SIGMA * 1e3)
+    figure("schematic: offset bench, sigma of its 30 fixed-seed samples at this corner", "offset_bench_mv",
+           offset_bench * 1e3)
+    figure("model parameter: the offset sigma that the model takes", "offset_mv", OFFSET_SIGMA * 1e3)
+    figure("model parameter against the offset bench at this corner", "offset_error_pct",
+           model.error_pct(OFFSET_SIGMA, offset_bench))
     figure("model: Q((dV - 3 sigma_offset) / sigma_noise) at the worse of 1 and 0, an estimate since "
            "ngspice has no periodic noise analysis", "ber_log10", ber)
     figure("model: cell strength at which a margin read meets the 3-sigma offset threshold", "margin_trip", trip)

@@ -4,6 +4,7 @@ Currents are in amperes, times in seconds, capacitances in farads and voltages i
 """
 import math
 
+import numpy as np
 from scipy.special import log_ndtr
 
 LN10 = math.log(10.0)
@@ -62,6 +63,14 @@ def margin_flag_log10(cell_current, reference_current, margin_current, eval_time
     spread = math.sqrt(device_volts ** 2 + (mean * wordline_fraction) ** 2 + offset_sigma ** 2 + noise_sigma ** 2)
     cell_log10 = tail_log10(mean / spread)
     return min(0.0, cell_log10 + math.log10(programmed_cells))
+
+
+def offset_sigma(offsets):
+    """Standard deviation of the samples' trip points with n - 1, as the offset row takes its sigma."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the offset sigma needs at least two finite samples")
+    return float(np.std(offsets, ddof=1))
 
 
 def error_pct(model, measured):

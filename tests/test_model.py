@@ -108,6 +108,38 @@ def test_mismatch_header_needs_its_switch(tmp_path):
         run_model.mismatch_header(header, tmp_path)
 
 
+def test_sample_header_takes_the_seed_and_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1 method=gear\n.temp 27\n")
+    text = run_model.sample_header(header, tmp_path, 17).read_text()
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=17 method=gear" in text
+    assert "seed=1 " not in text
+
+
+@pytest.mark.parametrize("text", [".param MC_MM_SWITCH=0\n.option method=gear\n",
+                                  ".param MC_MM_SWITCH=0\n.option seed=1\n.option seed=2\n",
+                                  ".option seed=1 method=gear\n"])
+def test_sample_header_needs_one_seed_and_its_switch(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(run_model.BenchError):
+        run_model.sample_header(header, tmp_path, 3)
+
+
+def test_offset_sigma_with_n_less_one():
+    # the sign-off's sigma of 30 samples divides by 29: two samples of -1 and 1 give sqrt(2), not 1
+    assert model.offset_sigma([-1.0, 1.0]) == pytest.approx(math.sqrt(2), rel=1e-12)
+    assert model.offset_sigma([2.0, 4.0, 6.0, 8.0]) == pytest.approx(math.sqrt(20 / 3), rel=1e-12)
+    assert model.offset_sigma([-3.0, 3.0]) == model.offset_sigma([3.0, -3.0])
+
+
+@pytest.mark.parametrize("offsets", [[], [4.0], [1.0, float("nan")], [1.0, float("inf")]])
+def test_offset_sigma_refuses_too_few_or_garbled(offsets):
+    with pytest.raises(ValueError):
+        model.offset_sigma(offsets)
+
+
 def test_runner_fails_outside_signoff():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(ROOT / "model/run_model.py")], env=environment,
