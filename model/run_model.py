@@ -16,10 +16,8 @@ ROWS = 16
 # the pair 2 ns before the next rising edge, at 998 ns
 EVAL_TIME = 490e-9
 
-# the offset row's figure (benches/offset.sp, 30 fixed-seed samples at tt), the same at every corner
-OFFSET_SIGMA = 9.98e-3
-
-# the offset row's bench run as the sign-off runs its samples: the kit's mismatch on, seeds 1 to 30
+# sigma_offset is the offset row's: its bench run here as the sign-off runs the row's samples at this corner,
+# the kit's mismatch on and seeds 1 to 30
 OFFSET_SEEDS = range(1, 31)
 # samples run four at a time, each one ngspice on one thread in a folder of its own; 30 samples take about
 # 11 CPU minutes at tt
@@ -252,6 +250,7 @@ def main():
     cell, reference, margin = (currents[name] * 1e-9 for name in ("cell_na", "ref_na", "margin_na"))
     bitline_cap, reference_cap = caps["bitline_ff"] * 1e-15, caps["reference_ff"] * 1e-15
     noise_sigma = noise["noise_uv"] * 1e-6
+    offset = offset_bench  # sigma_offset, the offset row's figure at this corner
 
     one = model.differential(cell, reference, EVAL_TIME, bitline_cap)
     zero = model.zero_differential(reference, EVAL_TIME, reference_cap)
@@ -259,12 +258,12 @@ def main():
     error = model.worst_error_pct([(one, worst_one), (zero, worst_zero)])
     every_row = model.worst_error_pct([(one, rows[f"one_r{row}_mv"] * 1e-3) for row in range(ROWS)]
                                       + [(zero, rows[f"zero_r{row}_mv"] * 1e-3) for row in range(ROWS)])
-    ber = model.ber_log10(min(one, zero), OFFSET_SIGMA, noise_sigma)
-    trip = model.margin_trip(cell, reference, margin, EVAL_TIME, bitline_cap, OFFSET_SIGMA)
+    ber = model.ber_log10(min(one, zero), offset, noise_sigma)
+    trip = model.margin_trip(cell, reference, margin, EVAL_TIME, bitline_cap, offset)
     flagged = model.margin_flag_log10(cell, reference, margin, EVAL_TIME, bitline_cap,
                                       spread["cell_sigma_pct"] / 100, spread["reference_sigma_pct"] / 100,
                                       spread["margin_sigma_pct"] / 100, WORDLINE_SIGMA * currents["cell_slope"],
-                                      OFFSET_SIGMA, noise_sigma, PROGRAMMED_CELLS)
+                                      offset, noise_sigma, PROGRAMMED_CELLS)
 
     schematic = "schematic: cell-current bench, one cell, reference and margin device at the corner's wordline level"
     figure(schematic, "cell_na", currents["cell_na"])
@@ -295,9 +294,9 @@ def main():
     figure("schematic: comparator noise in tracking, .noise from 1 Hz to 10 GHz, an estimate", "noise_uv", noise["noise_uv"])
     figure("schematic: offset bench, sigma of its 30 fixed-seed samples at this corner", "offset_bench_mv",
            offset_bench * 1e3)
-    figure("model parameter: the offset sigma that the model takes", "offset_mv", OFFSET_SIGMA * 1e3)
+    figure("model parameter: the offset sigma that the model takes", "offset_mv", offset * 1e3)
     figure("model parameter against the offset bench at this corner", "offset_error_pct",
-           model.error_pct(OFFSET_SIGMA, offset_bench))
+           model.error_pct(offset, offset_bench))
     figure("model: Q((dV - 3 sigma_offset) / sigma_noise) at the worse of 1 and 0, an estimate since "
            "ngspice has no periodic noise analysis", "ber_log10", ber)
     figure("model: cell strength at which a margin read meets the 3-sigma offset threshold", "margin_trip", trip)
