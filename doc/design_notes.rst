@@ -923,3 +923,24 @@ the wake, 61 CPU minutes) and 30.4 minutes for its faults, where push_ten_copies
 corners, on one or two cores while the others stand idle. ``make test`` now starts the column's configuration
 once the read path's rows are judged, so that it runs beside the read path's faults
 (``tools/run_signoff.sh``), and prints both outputs when both have ended.
+
+Model offset taken from tt at every corner
+------------------------------------------
+
+The model bench took the offset row's figure at tt, 9.98 mV, as sigma_offset at every corner, on the reckoning
+that thirty transients of the offset bench would take it past its time. Benches share no results, so the offset
+bench's own samples at the other corners could not reach it. Its bit-error rate, margin trip point and
+false-flag probability at ff_hot then came from an offset about a quarter too small, and sf_hot and fs_cold
+were judged with an offset the bench never gave there.
+
+The model bench now runs ``benches/offset.sp`` itself, with the kit's mismatch on and seeds 1 to 30 in headers
+written as the sign-off writes its samples, four samples at a time, each in its own folder on one thread, and
+takes their sigma with n - 1. It prints that sigma (``offset_bench_mv``) beside the one it takes (``offset_mv``),
+and the row model_offset_at_corner holds their difference to 1%. With the tt figure still taken, that row gave
+0.049% at tt and 24.69% at ff_hot (``signoff sim`` of the model bench, commit 4cb4cb8), and the samples' sigma
+was 9.9751 mV at tt and 13.251 mV at ff_hot, the offset row's own figures. With the bench's sigma taken (commit
+7eee227, five corners) the false-flag probability of a part is 10^-2.53 at ss_cold (it was 10^-2.27 in the
+sign-off run of commit 66ac3c0), 10^-2.71 at fs_cold (10^-2.76), 10^-3.38 at ff_hot and 10^-4.09 at sf_hot; the
+trip point lies from 0.853 (sf_hot) to 0.869 (ff_hot) of a nominal cell. ss_cold and fs_cold still miss the
+budget of 0.1% of parts (``signoff/pending``). The model bench now costs about 16 CPU minutes a corner instead of
+2, in the rows and again in the planted fault reference_at_cell_length, which reruns it at five corners.

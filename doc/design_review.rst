@@ -239,3 +239,8 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
      - Blocks sequencer_reset
      - sleep from an always_comb, run at time zero.
      - ``logic``, rows sequencer_start_low_*.
+   * - 29
+     - The model took tt's 9.98 mV offset at every corner; ff_hot's is 13.25 mV.
+     - Understates margin_nominal_flags
+     - The model bench runs the offset bench's 30 seeds at its corner.
+     - ``model``, row model_offset_at_corner.

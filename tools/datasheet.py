@@ -420,7 +420,6 @@ def plot_margin_trip(runs, path):
         raise DatasheetError("no run holds the model bench at all five corners")
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     strength = np.linspace(0.3, 1.2, 200)
-    threshold = None
     for corner in CORNERS:
         found = figures_of(log_of(holder.spec, "model", corner), names)
         cell, reference, margin_current = (found[name] * 1e-9 for name in ("cell_na", "reference_na", "margin_na"))
@@ -429,10 +428,11 @@ def plot_margin_trip(runs, path):
         if abs(trip - found["margin_trip"]) > 1e-3 * max(1.0, abs(trip)):
             raise DatasheetError(f"model at {corner}: margin trip {trip:.4f} from the figures, {found['margin_trip']:.4f} printed")
         volts = [model.differential(level * cell, reference + margin_current, eval_time, bitline_cap) for level in strength]
-        line, = axes.plot(strength, np.array(volts) * 1e3, linewidth=1.2, label=f"{corner}, trip {trip:.3f}")
-        axes.plot([trip], [3 * offset * 1e3], "o", color=line.get_color(), markersize=4)
         threshold = 3 * offset * 1e3
-    axes.axhline(threshold, color="black", linestyle="--", linewidth=1, label=f"3 sigma offset, {threshold:.1f} mV")
+        line, = axes.plot(strength, np.array(volts) * 1e3, linewidth=1.2,
+                          label=f"{corner}, trip {trip:.3f}, 3 sigma offset {threshold:.1f} mV")
+        axes.axhline(threshold, color=line.get_color(), linestyle="--", linewidth=0.8)
+        axes.plot([trip], [threshold], "o", color=line.get_color(), markersize=4)
     axes.axhline(0, color="grey", linewidth=0.6)
     for level, text in ((0.5, "half-width cell"), (1.0, "nominal cell")):
         axes.axvline(level, color="grey", linestyle=":", linewidth=1)

@@ -44,8 +44,8 @@ offset and its noise, falls below zero. The probability for a part with 128 prog
 | C_BL, C_RBL | at the corner | `model/bitline_cap.sp`: the drawn column from `$SIGNOFF_NETLIST`, admittance of each line by .ac at 1 MHz at the evaluation bias |
 | sigma_noise | at the corner | `model/comparator_noise.sp`: schematic comparator, tracking |
 | t_eval | 490 ns | CLK falls 500 to 505 ns into the cycle, the precharge lets go a few ns later, and the pair is read at 998 ns |
-| sigma_offset | 9.49 mV | the offset row's figure, 30 fixed-seed samples at tt, used at every corner |
-| sigma(VWL) | 2.5 mV | the wordline_level_sigma row's limit |
+| sigma_offset | at the corner | `benches/offset.sp`, the offset row's bench, run by the model bench as the sign-off runs the row's 30 samples: the kit's mismatch on, seeds 1 to 30, sigma with n - 1, so it is the offset row's figure at that corner |
+| sigma(VWL) | 2.5 mV | the plan's budget; the wordline_level_sigma row holds the design to 1.9 mV |
 
 C_BL is taken by the .ac and not from the netlist's capacitors alone. The extracted capacitors on `bl` add up
 to 14.0 fF, which leaves out the junctions and gates of the devices on the line (16 cell drains, the precharge
@@ -60,6 +60,23 @@ dV(0) with the column's smallest 0. The worse of the two errors is `differential
 the column are read while IBIAS and the wordline level still settle from wake (VBN 8.8 mV and VWL 16.7 mV above
 their later values at tt) and come out up to 27% larger than the settled rows. The bench prints that error too,
 as `every_row_error_pct`, but no row judges it.
+
+## Offset at each corner
+
+The offset bench's samples run four at a time beside the column bench, each one ngspice on one thread in a
+folder of its own, and take 11 to 14 CPU minutes at a corner. The row model_offset_at_corner fails when the
+model takes another offset than the bench's at that corner.
+
+| Corner | sigma_offset (mV) | ber_log10 | margin_trip | nominal_flag_log10 |
+|---|---|---|---|---|
+| tt | 9.975 | -6078.8 | 0.860 | -3.17 |
+| ss_cold | 9.062 | -6974.6 | 0.868 | -2.53 |
+| ff_hot | 13.251 | -3451.3 | 0.869 | -3.38 |
+| sf_hot | 10.107 | -4908.4 | 0.853 | -4.09 |
+| fs_cold | 10.150 | -6904.0 | 0.863 | -2.71 |
+
+`signoff sim` of the model bench at the five corners, commit 7eee227. The false-flag probability misses the
+budget of 0.1% of parts at ss_cold and fs_cold (`signoff/pending`, margin_nominal_flags).
 
 ## Figures
 
@@ -78,6 +95,9 @@ extracted layout.
 | `cell_sigma_pct`, `reference_sigma_pct`, `margin_sigma_pct` | % | device current sigma over mean |
 | `bitline_ff`, `reference_bitline_ff`, `bitline_wiring_ff` | fF | C_BL, C_RBL and the capacitors on `bl` alone |
 | `noise_uv` | uV | sigma_noise |
+| `offset_bench_mv` | mV | sigma of the offset bench's 30 samples at the corner |
+| `offset_mv` | mV | sigma_offset, the offset that the model takes |
+| `offset_error_pct` | % | the two against each other, row model_offset_at_corner (at most 1%) |
 
 A block bench that fails, or a figure that is missing or not a number, stops the runner with a non-zero exit.
 The planted fault `tests/cases/reference_at_cell_length.patch` draws the model's reference device at the cell's
