@@ -206,19 +206,21 @@ the signature. The trip point is the cell strength, as a fraction of a nominal c
 margin read's differential just meets three sigmas of the comparator's offset. It comes from the behavioural
 model (``doc/model.md``), fed by the block benches at each corner.
 
-The model puts the trip point at 0.839 (ff_hot) to 0.878 (ss_cold) of a nominal cell. A cell drawn at half
-width, and the bench's cell at w=0.6 um (0.59 to 0.70 of a cell), lie below it at every corner, and a nominal
-cell lies above it. The margin bench flagged both weak cells and no nominal bit at every corner (rows
-margin_flags_weak and margin_passes_nominal). The model's probability that a margin read flags a nominal cell
-somewhere on a part of 128 programmed cells is 10^-3.17 at tt, but 10^-2.27 (0.54%) at ss_cold and 10^-2.76
-(0.17%) at fs_cold, above the budget of 0.1% of parts. That item is open in ``signoff/pending``.
+At each corner the model takes the comparator's offset sigma of the offset bench at that corner, from 9.06 mV
+(ss_cold) to 13.25 mV (ff_hot). It puts the trip point at 0.853 (sf_hot) to 0.869 (ff_hot) of a nominal cell. A
+cell drawn at half width, and the bench's cell at w=0.6 um (0.59 to 0.70 of a cell), lie below it at every
+corner, and a nominal cell lies above it. The margin bench flagged both weak cells and no nominal bit at every
+corner (rows margin_flags_weak and margin_passes_nominal). The model's probability that a margin read flags a
+nominal cell somewhere on a part of 128 programmed cells is 10^-3.17 at tt, 10^-3.38 at ff_hot and 10^-4.09 at
+sf_hot, but 10^-2.53 (0.29%) at ss_cold and 10^-2.71 (0.20%) at fs_cold, above the budget of 0.1% of parts.
+That item is open in ``signoff/pending``. Model bench in the sign-off run of commit c3cb564.
 
 .. figure:: datasheet_margin_trip.png
 
    Margin read differential against cell strength at the five corners, from the model bench's figures (cell,
    reference and margin device currents and the bitline capacitance at each corner) and the margin_trip
-   function of ``model/wilrom_model.py``. The dots mark the trip points. Model bench in the sign-off run of
-   commit 66ac3c0.
+   function of ``model/wilrom_model.py``. Each dashed line is three offset sigmas at its corner, and the dots
+   mark the trip points. Model bench in the sign-off run of commit c3cb564.
 
 Electrical characteristics
 --------------------------
@@ -237,10 +239,11 @@ Further figures that no row judges are read from the benches' logs.
 
 .. include:: datasheet_figures.rst
 
-The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit 66ac3c0 with an empty
+The electrical table comes from the sign-off run (``.ci/run``) on a clean clone of commit c3cb564 with an empty
 HOME, which ended SIGNOFF PASS for the column and SIGNOFF OPEN for the read path with only the rows of
-``signoff/pending`` open: the voted read's rows, which the single-copy array cannot give, and the master bias's
-settling at the first wordline of each wake, 2.45% at ff_hot against 1%.
+``signoff/pending`` open: the voted read's rows, which the single-copy array cannot give, the master bias's
+settling at the first wordline of each wake, 2.45% at ff_hot against 1%, and the comparator's offset sigma,
+missed at ff_hot (13.25 mV), fs_cold (10.15 mV) and sf_hot (10.11 mV) against 10 mV.
 
 The active current is the whole IP's, with the sequencer as its gate-level netlist of kit cells at transistor
 level: 10.75 uA at tt (VDDA 8.72 uA, boundary cells 0.43 uA, sequencer 1.60 uA), against 12 uA, from a read with
@@ -259,8 +262,8 @@ bench, cell-current bench at each corner). The design estimate was 5 to 10%. Eve
 current included, loses the same share, and every figure in this datasheet was taken with the shunt in place.
 
 On VDDD, with CLK running at 1 MHz and EN low, the boundary standard cells and the sequencer (its gate-level
-netlist at transistor level, its clock gated) draw 91.7 nA at ff_hot in the same run, of which the sequencer
-19.2 nA (sleep bench, ``digital_current_na`` and ``sequencer_current_na``).
+netlist at transistor level, its clock gated) draw 93.0 nA at ff_hot in the same run, of which the sequencer
+20.4 nA (sleep bench, ``digital_current_na`` and ``sequencer_current_na``).
 
 Sequencer
 ---------
@@ -276,19 +279,19 @@ Sequencer
      - Value
      - Flow figure
    * - Worst setup slack
-     - 297.55 ns
+     - 297.35 ns
      - flow.setup_slack_ns
    * - Worst hold slack
-     - 0.117 ns
+     - 0.116 ns
      - flow.hold_slack_ns
    * - Routing violations
      - 0
      - flow.route_violations
    * - Total power at 1 MHz, ff_n40C_1v95
-     - 0.826 uW
+     - 0.822 uW
      - flow.power_uw
 
-The figures come from the flow bench in the sign-off run of commit 66ac3c0. The power is the flow's estimate
+The figures come from the flow bench in the sign-off run of commit c3cb564. The power is the flow's estimate
 with its default switching activity. The active current row counts the sequencer from the power bench, which
 runs its gate-level netlist (yosys with the tt Liberty, without the flow's clock trees) at transistor level:
 1.60 uA at tt during a read. The benches that run at every corner keep the sequencer in Icarus.
@@ -317,7 +320,7 @@ schematic in LVS.
      - same
    * - Area
      - 6298 um2
-     - same, and ``rom_column.area_um2`` = 6297.91 in the sign-off run of commit 66ac3c0
+     - same, and ``rom_column.area_um2`` = 6297.91 in the sign-off run of commit c3cb564
    * - Wiring capacitance, extracted
      - 405.6 fF
      - ``rom_column.wiring_fF`` in the same run
@@ -338,7 +341,7 @@ Plots
    rows). The sense bench of the read path's configuration and the column bench of the column's each read two
    drawn columns, one with every cell programmed and one with none, with the other columns stood in for by
    their loads; the column bench takes the blocks around the column from the deck. Sign-off run of commit
-   66ac3c0.
+   c3cb564.
 
 .. figure:: datasheet_sense.png
 

@@ -944,3 +944,6 @@ sign-off run of commit 66ac3c0), 10^-2.71 at fs_cold (10^-2.76), 10^-3.38 at ff_
 trip point lies from 0.853 (sf_hot) to 0.869 (ff_hot) of a nominal cell. ss_cold and fs_cold still miss the
 budget of 0.1% of parts (``signoff/pending``). The model bench now costs about 16 CPU minutes a corner instead of
 2, in the rows and again in the planted fault reference_at_cell_length, which reruns it at five corners.
+``.ci/run`` on a clean clone of commit c3cb564 passed in 6879 s (114.7 minutes): the read path's rows took
+4992 s, 480 s more than in the run of commit 2c961c0, and its faults 1639 s, still set by push_ten_copies. The
+sign-off run gave the same five model figures as the ``signoff sim`` runs.

@@ -51,19 +51,21 @@ sequencer in Icarus through ngspice's d_cosim.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 66ac3c0 with an empty HOME, read from its
-report and run folders. It passed the 144 tests, and its last lines were SIGNOFF PASS for the column's
+The figures below come from `.ci/run` on a clean clone of commit c3cb564 with an empty HOME, read from its
+report and run folders. It passed the 155 tests, and its last lines were SIGNOFF PASS for the column's
 configuration and SIGNOFF OPEN for the read path's, whose open items are all rows of `signoff/pending`: the
-five rows of the voted read, which the single-copy array cannot give, and rewake_bias_settled. The read path's
-30 other rows were met, and its six planted faults and the column's layout fault were each caught. The run took
-85.5 minutes on this eight-thread machine (column: rows 126 s, layout fault 156 s; read path: rows 3421 s,
-faults 1243 s). The commits after it change only documents.
+five rows of the voted read, which the single-copy array cannot give, rewake_bias_settled and offset_sigma. The
+read path's 33 other rows were met, and its seven planted faults and the column's layout fault were each
+caught. The run took 114.7 minutes on this eight-thread machine (read path: rows 4992 s, faults 1639 s; the
+column's configuration beside the faults: rows 306 s, layout fault 270 s). The commits after it change only
+documents.
 
 Every whole-circuit bench (reads, wake, sleep, margin, power), the sense bench and the wordline loop bench
 simulated the extracted column (capacitance only) with the other blocks as schematics, which the sign-off
 labels 'on the schematic' because those blocks are not drawn. Figures marked extracted come from those runs.
 Offset, swing loop and VWL sigma are block benches on schematics, and the model bench compares the model with a
-transistor run of the extracted column at each corner.
+transistor run of the extracted column at each corner and runs the offset bench's 30 samples there for the
+model's offset.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -85,23 +87,25 @@ transistor run of the extracted column at each corner.
 | Voted read of three copies (five rows) | | | | | open (`signoff/pending`): the array holds one copy |
 | Swing loop phase margin, BOOST low and high (deg) | at least 45 | 49.79 | fs_cold | schematic | met |
 | Wordline boost loop phase margin, every state (deg) | at least 45 | 51.10 | ff_hot | extracted column | met |
-| Comparator offset sigma, 30 samples, bitlines precharged and floating (mV) | at most 10 | 9.98 | tt | schematic | met, design target of 7.7 missed |
+| Comparator offset sigma, 30 samples, bitlines precharged and floating (mV) | at most 10 | 13.25 | ff_hot | schematic | missed at ff_hot (13.25), fs_cold (10.15) and sf_hot (10.11), met at tt (9.98) and ss_cold (9.06), open (`signoff/pending`) |
 | VWL sigma over 30 mismatch samples (mV) | at most 1.9 (2.5 in the plan) | 1.36 | tt | schematic | met |
 | Model against transistors, differential error (%) | at most 15 | 5.45 | ff_hot | model against extracted column | met |
-| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -4066 | ff_hot | model | met |
+| Model's offset sigma against the offset bench's at the same corner (%) | at most 1 | 0 | every corner | model | met |
+| Model bit-error rate, log10 (.noise estimate) | at most -12 (stretch) | -3451 | ff_hot | model | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | logic | met |
 | Sequencer outputs unknown after reset | 0 | 0 | Icarus | logic | met |
-| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 297.55 | flow | layout of the sequencer | met |
-| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.117 | flow | layout of the sequencer | met |
+| Sequencer with EN low from time zero: unknown output bits, outputs not 0 in sleep, read errors | 0 | 0 | Icarus | logic | met |
+| Sequencer setup slack, slow and fast, 5% derate (ns) | at least 0 | 297.35 | flow | layout of the sequencer | met |
+| Sequencer hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.1157 | flow | layout of the sequencer | met |
 | Sequencer routing violations | 0 | 0 | flow | layout of the sequencer | met |
 
 The whole IP's 10.75 uA at tt is VDDA 8.72 uA, the boundary cells 0.43 uA and the sequencer 1.60 uA. The
 replica swing at the first sense edge of the wake bench's two full reads, a stretch row, ranged from 158.4 to
-239.4 mV against 180 to 220 mV. The comparator's offset was measured with the bitlines precharged and floating
-as in a read, which gives 9.98 mV at tt where the row judges it and 13.25 mV at ff_hot in a run outside the
-sign-off, against 6.76 mV from the earlier bench that held both inputs at VDD - 0.2 V (`signoff/pending`,
-offset_sigma_margin). The model's estimate of margin reads that flag a nominal cell is above the budget of 0.1%
-of parts at ss_cold and fs_cold (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at
+239.4 mV against 180 to 220 mV. The comparator's offset is measured with the bitlines precharged and floating
+as in a read, and the row is missed where the table says, against 6.76 mV at tt from the earlier bench that
+held both inputs at VDD - 0.2 V (`signoff/pending`, offset_sigma and offset_sigma_margin). The model takes the
+offset bench's sigma at each corner. Its estimate of margin reads that flag a nominal cell is above the budget
+of 0.1% of parts at ss_cold (0.29%) and fs_cold (0.20%) (`signoff/pending`). The datasheet (`doc/datasheet.rst`) gives every row at
 every corner from the same run.
 
 ## Set-up and use

@@ -75,8 +75,9 @@ model takes another offset than the bench's at that corner.
 | sf_hot | 10.107 | -4908.4 | 0.853 | -4.09 |
 | fs_cold | 10.150 | -6904.0 | 0.863 | -2.71 |
 
-`signoff sim` of the model bench at the five corners, commit 7eee227. The false-flag probability misses the
-budget of 0.1% of parts at ss_cold and fs_cold (`signoff/pending`, margin_nominal_flags).
+`signoff sim` of the model bench at the five corners, commit 7eee227; the sign-off run of commit c3cb564 gave
+the same figures. The false-flag probability misses the budget of 0.1% of parts at ss_cold and fs_cold
+(`signoff/pending`, margin_nominal_flags).
 
 ## Figures
 
