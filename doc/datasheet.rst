@@ -41,7 +41,8 @@ Pins
    * - EN
      - input
      - High wakes the macro and starts one read of the 16 words. Low is sleep and resets the sequencer
-       asynchronously.
+       asynchronously; nothing else resets it. EN must be low while VDDD comes up. A read starts only at a
+       rising edge of EN.
    * - CLK
      - input
      - Read clock, 1 MHz, 50% duty cycle.

@@ -244,3 +244,8 @@ now covers it. Rows, benches and figures are those of ``signoff/wilrom.toml``.
      - Understates margin_nominal_flags
      - The model bench runs the offset bench's 30 seeds at its corner.
      - ``model``, row model_offset_at_corner.
+   * - 30
+     - Read in the RTL: only EN low resets the sequencer, so flops powered up with EN high hold any state.
+     - Wrong trim where EN comes from an always-on domain
+     - Datasheet, EN pin: low while VDDD comes up.
+     - None; a document.
